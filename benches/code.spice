@@ -1,0 +1,5 @@
+vg4 gain4 0 {vdd*floor(code/16)}
+vg3 gain3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vg2 gain2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vg1 gain1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vg0 gain0 0 {vdd*(code-2*floor(code/2))}

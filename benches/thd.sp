@@ -1,0 +1,45 @@
+faiga harmonic distortion at 400 mVppd output, 2 GHz
+.include ../circuits/faiga.spice
+.include rig.spice
+.include code.spice
+.param code=31 amp=0.05
+vpd pd 0 0
+vsigp srcp cm dc 0 ac 0.5 sin(0 {amp/2} 2g)
+vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 2g)
+
+.control
+set num_threads=1
+save outp outn
+let target = 0.4
+
+* amplitude from the small-signal gain, then one correction from the transient
+foreach code 31 16 0
+  alterparam code=$code
+  reset
+  ac lin 1 2g 2g
+  let emf_gain = mag(v(outp)-v(outn))
+  let amp = target/emf_gain[0]/2
+  alterparam amp=$&amp
+  reset
+  tran 1p 6n 0 1p
+  let vo = v(outp)-v(outn)
+  meas tran vhigh max vo from=2n to=6n
+  meas tran vlow min vo from=2n to=6n
+  let amp = amp*target/(vhigh-vlow)
+  alterparam amp=$&amp
+  reset
+  tran 1p 6n 0 1p
+  let vo = v(outp)-v(outn)
+  if $code = 31
+    wrdata thd_top.txt vo
+  end
+  if $code = 16
+    wrdata thd_mid.txt vo
+  end
+  if $code = 0
+    wrdata thd_bottom.txt vo
+  end
+  echo "emf_amplitude_$code = $&amp"
+end
+.endc
+.end

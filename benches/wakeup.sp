@@ -1,0 +1,38 @@
+faiga wake-up from power-down at the top, middle and bottom codes
+.include ../circuits/faiga.spice
+.include rig.spice
+.include code.spice
+.param code=31 amp=0.02 asleep=1
+vpd pd 0 pwl(0 {asleep*vdd} 20n {asleep*vdd} 20.02n 0)
+vsigp srcp cm dc 0 ac 0.5 sin(0 {amp/2} 1g)
+vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 1g)
+
+.control
+set num_threads=1
+save outp outn
+
+* about 200 mVppd at the output once awake
+foreach code 31 16 0
+  alterparam code=$code
+  alterparam asleep=0
+  reset
+  ac lin 1 1g 1g
+  let emf_gain = mag(v(outp)-v(outn))
+  let amp = 0.2/emf_gain[0]
+  alterparam amp=$&amp
+  alterparam asleep=1
+  reset
+  tran 10p 220n 0 10p
+  let vo = v(outp)-v(outn)
+  if $code = 31
+    wrdata wakeup_top.txt vo
+  end
+  if $code = 16
+    wrdata wakeup_mid.txt vo
+  end
+  if $code = 0
+    wrdata wakeup_bottom.txt vo
+  end
+end
+.endc
+.end

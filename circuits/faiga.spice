@@ -1,0 +1,29 @@
+.include faiga_input_buffer.spice
+.include faiga_gain_cell.spice
+.include faiga_output_stage.spice
+.include faiga_bias.spice
+.include faiga_dac.spice
+
+.subckt faiga vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref
+
+xbuf vcc gnd inp inn bufp bufn vbn faiga_input_buffer
+xcell vcc gnd bufp bufn midp midn vcas vctrl vbn faiga_gain_cell
+xout vcc gnd midp midn outp outn vcas2 vbn faiga_output_stage
+xbias vcc gnd iref pd vbn vcas2 iref_dac faiga_bias
+xdac vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
+
+* wire loads between blocks
+XCWinp inp gnd cparasitic c=10f
+XCWinn inn gnd cparasitic c=10f
+XCWbufp bufp gnd cparasitic c=8f
+XCWbufn bufn gnd cparasitic c=8f
+XCWmidp midp gnd cparasitic c=8f
+XCWmidn midn gnd cparasitic c=8f
+XCWoutp outp gnd cparasitic c=10f
+XCWoutn outn gnd cparasitic c=10f
+XCWvbn vbn gnd cparasitic c=100f ; rail runs to every sink
+XCWvcas vcas gnd cparasitic c=30f
+XCWvctrl vctrl gnd cparasitic c=30f
+XCWvcas2 vcas2 gnd cparasitic c=30f
+
+.ends faiga
