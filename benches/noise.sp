@@ -9,9 +9,9 @@ vsign srcn cm dc 0 ac 0
 
 .control
 set num_threads=1
-ac lin 1 10g 10g
+ac lin 3 9.99g 10.01g
 let pin_gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-let pin_gain_10g = pin_gain[0]
+let pin_gain_10g = pin_gain[1]
 
 * dec 10 from 1 GHz puts point 10 at 10 GHz
 noise v(outp,outn) vsigp dec 10 1g 100g

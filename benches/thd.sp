@@ -10,23 +10,24 @@ vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 2g)
 .control
 set num_threads=1
 save outp outn
-let target = 0.4
 
 * amplitude from the small-signal gain, then one correction from the transient
 foreach code 31 16 0
   alterparam code=$code
   reset
-  ac lin 1 2g 2g
-  let emf_gain = mag(v(outp)-v(outn))
-  let amp = target/emf_gain[0]/2
-  alterparam amp=$&amp
+  ac lin 3 1.99g 2.01g
+  let first = 0.4/mag(v(outp)-v(outn))/2
+  let first1 = first[1]
+  set amplitude = $&first1
+  alterparam amp=$amplitude
   reset
   tran 1p 6n 0 1p
   let vo = v(outp)-v(outn)
   meas tran vhigh max vo from=2n to=6n
   meas tran vlow min vo from=2n to=6n
-  let amp = amp*target/(vhigh-vlow)
-  alterparam amp=$&amp
+  let second = $amplitude*0.4/(vhigh-vlow)
+  set amplitude = $&second
+  alterparam amp=$amplitude
   reset
   tran 1p 6n 0 1p
   let vo = v(outp)-v(outn)
@@ -39,7 +40,7 @@ foreach code 31 16 0
   if $code = 0
     wrdata thd_bottom.txt vo
   end
-  echo "emf_amplitude_$code = $&amp"
+  echo "emf_amplitude_$code = $amplitude"
 end
 .endc
 .end

@@ -16,13 +16,13 @@ foreach code 31 16 0
   alterparam code=$code
   alterparam asleep=0
   reset
-  ac lin 1 1g 1g
+  ac lin 3 0.99g 1.01g
   let emf_gain = mag(v(outp)-v(outn))
-  let amp = 0.2/emf_gain[0]
+  let amp = 0.2/emf_gain[1]
   alterparam amp=$&amp
   alterparam asleep=1
   reset
-  tran 10p 220n 0 10p
+  tran 20p 160n 0 20p
   let vo = v(outp)-v(outn)
   if $code = 31
     wrdata wakeup_top.txt vo

@@ -24,7 +24,7 @@ XMnoff vbn pdi gnd gnd sg13_hv_nmos w=10u l=0.45u ; sinks off at 0 V, not near t
 XMdac iref_dac iref gnd gnd sg13_hv_nmos w=5u l=0.5u ; 100 uA
 
 * vcas2 ladder
-XRc2 vcc vcas2 gnd rppd w=2u l=3u ; about 400 ohm
+XRc2 vcc vcas2 gnd rppd w=2u l=2.25u ; about 320 ohm
 XMc2 vcas2 vbn gnd gnd sg13_hv_nmos w=50u l=0.5u ng=5 ; 1 mA for vcc - 0.40
 XCc2 vcas2 vcc cap_cmim w=40u l=40u ; ac ground for the cml cascode
 

@@ -30,10 +30,12 @@ XMg0bp g0 g0b vcc vcc sg13_hv_pmos w=2u l=0.4u
 
 * ptat unit from the reference copy
 XMpa iref_dac iref_dac vcc vcc sg13_hv_pmos w=10u l=1u ; 100 uA diode
-XMpb na iref_dac vcc vcc sg13_hv_pmos w=10u l=1u
+XMpb nb iref_dac vcc vcc sg13_hv_pmos w=10u l=1u
+XQc nb nb na gnd npn13G2 Nx=1 ; two vbe for the cascode gate
 XQa na na gnd gnd npn13G2 Nx=1
-XQb vpp na ne gnd npn13G2 Nx=8 ; 8:1 area for vt ln 32 at 25 uA
-XRptat ne gnd gnd rppd w=1u l=13u ; about 3.6 kohm
+XQb nc na nptat gnd npn13G2 Nx=8 ; 8:1 area for vt ln 32 at 25 uA
+XMcc vpp nb nc gnd sg13_hv_nmos w=10u l=0.5u ; holds qb near 0.8 V vce
+XRptat nptat gnd gnd rppd w=1u l=13u ; about 3.6 kohm
 XMpc vpp vpp vcc vcc sg13_hv_pmos w=5u l=1u
 XMpd vbd vpp vcc vcc sg13_hv_pmos w=20u l=1u ; 4 x the ptat branch
 XMnd vbd vbd gnd gnd sg13_hv_nmos w=5u l=0.5u ; dac rail at the sink density
@@ -49,7 +51,7 @@ XRa vcc top gnd rppd w=8u l=1.27u ; 50 ohm, vcas at vcc - 0.40
 XRb top vcas gnd rppd w=8u l=1.27u ; 50 ohm, matched to Rd
 XRd top vctrl gnd rppd w=8u l=1.27u ; 50 ohm
 XMcas top vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10 ; 2 mA sets the ladder level
-XMoff vcas vbd gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4 ; 8 units put code 0 above vcas
+XMoff vcas vbd gnd gnd sg13_hv_nmos w=47.5u l=0.5u ng=5 ; 9.5 units centre code 0 near -2 dB
 XCtop top vcc cap_cmim w=40u l=40u
 XCcas vcas vcc cap_cmim w=40u l=40u
 XCctrl vctrl vcc cap_cmim w=40u l=40u

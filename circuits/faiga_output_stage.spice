@@ -5,14 +5,15 @@ XRbsp midp basep gnd rppd w=6u l=0.65u ; 40 ohm peaks the follower into the pair
 XRbsn midn basen gnd rppd w=6u l=0.65u ; 40 ohm peaks the follower into the pair capacitance
 
 * followers
-XQefp vcc basep efp gnd npn13G2 Nx=10 ; 5 mA, low ohmic re for the pair load
-XQefn vcc basen efn gnd npn13G2 Nx=10 ; 5 mA, low ohmic re for the pair load
+XQefp efcol basep efp gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
+XQefn efcol basen efn gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
+XRefc vcc efcol gnd rppd w=24u l=0.65u ; 10 ohm, takes 0.1 V off the follower vce at full input swing
 
 * follower sinks
 XRsfp efp sinkp gnd rppd w=6u l=3.2u ; 150 ohm hides the sink drain capacitance
 XRsfn efn sinkn gnd rppd w=6u l=3.2u ; 150 ohm hides the sink drain capacitance
-XMefp sinkp vbn gnd gnd sg13_hv_nmos w=240u l=0.5u ng=24 ; 5 mA
-XMefn sinkn vbn gnd gnd sg13_hv_nmos w=240u l=0.5u ng=24 ; 5 mA
+XMefp sinkp vbn gnd gnd sg13_hv_nmos w=240u l=0.5u ng=24 ; 4.7 mA measured
+XMefn sinkn vbn gnd gnd sg13_hv_nmos w=240u l=0.5u ng=24 ; 4.7 mA measured
 
 * pair, positive input
 XQp1 casn efp emitp gnd npn13G2 Nx=10 ; four devices per side spread the heat
@@ -45,6 +46,7 @@ XRbtn vcc outn gnd rppd w=2u l=7.4u ; 1 kohm keeps sdd22 below 1
 * wire loads
 XCWefp efp gnd cparasitic c=5f
 XCWefn efn gnd cparasitic c=5f
+XCWefcol efcol gnd cparasitic c=5f
 XCWcasp casp gnd cparasitic c=5f
 XCWcasn casn gnd cparasitic c=5f
 XCWemitp emitp gnd cparasitic c=5f

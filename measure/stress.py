@@ -112,8 +112,9 @@ def vce_max(netlists, raw):
             raise ValueError(f"node {node} is not in the raw file")
         return waves[node]
 
-    worst = max(terminals, key=lambda item: np.max(voltage(item[1]) - voltage(item[2])))
-    return float(np.max(voltage(worst[1]) - voltage(worst[2]))), worst[0], len(terminals)
+    peaks = sorted(((float(np.max(voltage(collector) - voltage(emitter))), path)
+                    for path, collector, emitter in terminals), reverse=True)
+    return peaks[0][0], peaks[0][1], len(terminals), peaks
 
 
 def main(argv=None):
@@ -123,8 +124,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     netlists = [folder / "run.sp"] + ([folder / "cells.spice"] if (folder / "cells.spice").exists() else [])
-    value, where, count = vce_max(netlists, folder / args.raw)
-    print(f"worst hbt: {where} of {count}")
+    value, where, count, peaks = vce_max(netlists, folder / args.raw)
+    for peak, path in peaks[:5]:
+        print(f"vce peak {peak:.3f} V at {path}")
     print_figures({"vce_max_v": value, "hbt_count": count})
 
 

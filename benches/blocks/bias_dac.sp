@@ -23,9 +23,12 @@ foreach c 0 1 8 16 30 31
   reset
   op
   let dv = 1000*(v(vctrl)-v(vcas))
-  echo "code $c dv_mv = $&dv vcas = $&v(vcas) vctrl = $&v(vctrl) vbn = $&v(vbn) vcas2 = $&v(vcas2) ivcc_ma = $&i(vcc)"
+  echo "dv_code{$c}_mv = $&dv"
 end
-op
-print v(ne) v(na) v(vpp) v(vbd) v(iref_dac) i(vld)
+echo "vcas = $&v(vcas)"
+echo "vcas2 = $&v(vcas2)"
+echo "vbn = $&v(vbn)"
+echo "vptat = $&v(xdac.nptat)"
+echo "vqb_ce = $&v(xdac.nc)"
 .endc
 .end

@@ -10,14 +10,14 @@ Vsup vcc vccb 0
 Iref vcc vbn 100u
 XMref vbn vbn 0 0 sg13_hv_nmos w=5u l=0.5u
 
-* differential drive from low-impedance followers
+* differential drive from the input followers
 Vcm cm 0 {vdd-0.3-0.9}
 Vp sp cm dc 0 ac 0.5 sin(0 {vid/4} {fin})
 Vn sn cm dc 0 ac 0.5 180 sin(0 {-vid/4} {fin})
 Rsp sp bufp 25
 Rsn sn bufn 25
 
-* cascode and control bases
+* cascode and control rails
 Vcasi vcasi 0 {vdd-0.40}
 Rcas vcasi vcas 100
 Vctl vctrli vcasi {dv}
@@ -39,8 +39,9 @@ let dc_emitter_v = v(x1.emp)
 let dc_midp_v = v(midp)
 let dc_out_drop_v = v(vccb) - v(midp)
 let dc_tail_vds_v = v(x1.tail)
-let dc_comp_vds_v = v(x1.comp)
-let i_load_ma = (v(vccb) - v(midp)) / 50 * 1e3
+let dc_comp_vds_v = v(x1.compp)
+let i_tail_ma = @n.x1.xmt.nsg13_hv_nmos[ids] * 1e3
+let i_comp_ma = (@n.x1.xmcp.nsg13_hv_nmos[ids] + @n.x1.xmcn.nsg13_hv_nmos[ids]) * 1e3
 let i_supply_ma = i(vsup) * 1e3
 echo "dc_bufp_v = $&dc_bufp_v"
 echo "dc_emitter_v = $&dc_emitter_v"
@@ -48,37 +49,52 @@ echo "dc_midp_v = $&dc_midp_v"
 echo "dc_out_drop_v = $&dc_out_drop_v"
 echo "dc_tail_vds_v = $&dc_tail_vds_v"
 echo "dc_comp_vds_v = $&dc_comp_vds_v"
-echo "i_load_ma = $&i_load_ma"
-echo "i_supply_ma = $&i_supply_ma"
-let i_tail_ma = @n.x1.xmt.nsg13_hv_nmos[ids] * 1e3
-let i_comp_ma = @n.x1.xmc.nsg13_hv_nmos[ids] * 1e3
 echo "i_tail_ma = $&i_tail_ma"
 echo "i_comp_ma = $&i_comp_ma"
+echo "i_supply_ma = $&i_supply_ma"
+let cmv = (v(midp) + v(midn)) / 2
+set cmref = "$&cmv"
 
-* base currents from the control rails
-foreach point m200 p060
-  if $point eq m200
-    alterparam dv = -0.2
-  else
-    alterparam dv = 0.06
-  end
-  reset
-  op
-  let ib_vcas_ua = (v(vcasi) - v(vcas)) / 100 * 1e6
-  let ib_vctrl_ua = (v(vctrli) - v(vctrl)) / 100 * 1e6
-  echo "ib_vcas_$point = $&ib_vcas_ua"
-  echo "ib_vctrl_$point = $&ib_vctrl_ua"
-end
+* base currents drawn from the rails
+let ib_vcas_ua = (v(vcasi) - v(vcas)) / 100 * 1e6
+let ib_vctrl_ua = (v(vctrli) - v(vctrl)) / 100 * 1e6
+echo "ib_vcas_ua_m200 = $&ib_vcas_ua"
+echo "ib_vctrl_ua_m200 = $&ib_vctrl_ua"
+alterparam dv = 0.06
+reset
+op
+let ib_vcas_ua = (v(vcasi) - v(vcas)) / 100 * 1e6
+let ib_vctrl_ua = (v(vctrli) - v(vctrl)) / 100 * 1e6
+let i_supply_ma = i(vsup) * 1e3
+echo "ib_vcas_ua_p060 = $&ib_vcas_ua"
+echo "ib_vctrl_ua_p060 = $&ib_vctrl_ua"
+echo "i_supply_ma_p060 = $&i_supply_ma"
+
+* unsteered reference with the steering devices cut off
+alterparam dv = -0.4
+reset
+ac dec 10 1e9 10e9
+let gdb = db((v(midp) - v(midn)) / (v(bufp) - v(bufn)))
+meas ac g_unsteered find gdb at=1e9
+echo "g_unsteered = $&g_unsteered"
+destroy all
 
 * gain law, common mode, bandwidth and group delay over dv
 set step = 0
+set cmhi = -1e3
+set cmlo = 1e3
+set bwlo = 1e3
+set gdhi = 0
+set lfhi = -1e3
+set lflo = 1e3
 foreach point m200 m190 m180 m170 m160 m150 m140 m130 m120 m110 m100 m090 m080 m070 m060 m050 m040 m030 m020 m010 000 p010 p020 p030 p040 p050 p060 p070 p080 p090 p100
   let dvv = -0.2 + 0.01 * $step
   alterparam dv = $&dvv
   reset
   op
-  let cmv = (v(midp) + v(midn)) / 2
-  echo "cm_$point = $&cmv"
+  let cm_shift_mv = ((v(midp) + v(midn)) / 2 - $cmref) * 1e3
+  echo "cm_shift_mv_$point = $&cm_shift_mv"
+  set cmnow = "$&cm_shift_mv"
   ac dec 50 10meg 200g
   let h = (v(midp) - v(midn)) / (v(bufp) - v(bufn))
   let gdb = db(h)
@@ -91,18 +107,102 @@ foreach point m200 m190 m180 m170 m160 m150 m140 m130 m120 m110 m100 m090 m080 m
   meas ac gdmax max gd from=0.3e9 to=20e9
   meas ac gdmin min gd from=0.3e9 to=20e9
   meas ac gpk max gdb from=1e9 to=200e9
-  let lfstep = g10m - g1g
+  let lf_step = g10m - g1g
   let bw_ghz = bwf / 1e9
-  let gdvar_ps = (gdmax - gdmin) * 1e12
+  let gd_var_ps = (gdmax - gdmin) * 1e12
   let peak_db = gpk - g1g
   echo "g_$point = $&g1g"
-  echo "lf_step_$point = $&lfstep"
+  echo "lf_step_$point = $&lf_step"
   echo "bw_ghz_$point = $&bw_ghz"
-  echo "gd_var_ps_$point = $&gdvar_ps"
+  echo "gd_var_ps_$point = $&gd_var_ps"
   echo "peak_db_$point = $&peak_db"
+  let x = $cmhi
+  let y = $cmnow
+  let x = (x + y + abs(x - y)) / 2
+  set cmhi = "$&x"
+  let x = $cmlo
+  let x = (x + y - abs(x - y)) / 2
+  set cmlo = "$&x"
+  let x = $bwlo
+  let x = (x + bw_ghz - abs(x - bw_ghz)) / 2
+  set bwlo = "$&x"
+  let x = $gdhi
+  let x = (x + gd_var_ps + abs(x - gd_var_ps)) / 2
+  set gdhi = "$&x"
+  let x = $lfhi
+  let x = (x + lf_step + abs(x - lf_step)) / 2
+  set lfhi = "$&x"
+  let x = $lflo
+  let x = (x + lf_step - abs(x - lf_step)) / 2
+  set lflo = "$&x"
   let next = $step + 1
   set step = "$&next"
   destroy all
 end
+echo "cm_shift_max_mv = $cmhi"
+echo "cm_shift_min_mv = $cmlo"
+echo "bw_min_ghz = $bwlo"
+echo "gd_var_max_ps = $gdhi"
+echo "lf_step_max_db = $lfhi"
+echo "lf_step_min_db = $lflo"
+
+* large signal at 2 ghz: thd at the top, -18 db and -23 db points, vce at both ends
+set step = 0
+set vcehi = 0
+foreach case m200_022 p030_064 p050_064 m200_064 p100_064
+  let c = $step
+  let dvv = -0.2 * ((c eq 0) + (c eq 3)) + 0.03 * (c eq 1) + 0.05 * (c eq 2) + 0.1 * (c eq 4)
+  let vidv = 0.22 * (c eq 0) + 0.64 * (c ne 0)
+  alterparam dv = $&dvv
+  alterparam vid = $&vidv
+  reset
+  tran 1p 4n 0 1p
+  let vce_pair = vecmax(v(x1.emn) - v(x1.degp))
+  let x = vecmax(v(x1.emp) - v(x1.degn))
+  let vce_pair = (vce_pair + x + abs(vce_pair - x)) / 2
+  let vce_cascode = vecmax(v(midn) - v(x1.emn))
+  let x = vecmax(v(midp) - v(x1.emp))
+  let vce_cascode = (vce_cascode + x + abs(vce_cascode - x)) / 2
+  let vce_steering = vecmax(v(x1.stn) - v(x1.emn))
+  let x = vecmax(v(x1.stp) - v(x1.emp))
+  let vce_steering = (vce_steering + x + abs(vce_steering - x)) / 2
+  let vce_copy_cascode = vecmax(v(vccb) - v(x1.compp))
+  let x = vecmax(v(vccb) - v(x1.compn))
+  let vce_copy_cascode = (vce_copy_cascode + x + abs(vce_copy_cascode - x)) / 2
+  let vce_copy_steering = vecmax(v(midp) - v(x1.compp))
+  let x = vecmax(v(midn) - v(x1.compn))
+  let vce_copy_steering = (vce_copy_steering + x + abs(vce_copy_steering - x)) / 2
+  echo "vce_pair_v_$case = $&vce_pair"
+  echo "vce_cascode_v_$case = $&vce_cascode"
+  echo "vce_steering_v_$case = $&vce_steering"
+  echo "vce_copy_cascode_v_$case = $&vce_copy_cascode"
+  echo "vce_copy_steering_v_$case = $&vce_copy_steering"
+  let x = $vcehi
+  foreach group vce_pair vce_cascode vce_steering vce_copy_cascode vce_copy_steering
+    let x = (x + $group + abs(x - $group)) / 2
+  end
+  set vcehi = "$&x"
+  linearize v(midp) v(midn)
+  let vo = v(midp) - v(midn)
+  let win = time gt 2e-9
+  let nwin = mean(win)
+  let w0 = 2 * pi * 2e9
+  let c1 = mean(vo * win * cos(w0 * time)) / nwin
+  let s1 = mean(vo * win * sin(w0 * time)) / nwin
+  let harm = 0
+  foreach k 2 3 4 5 6 7
+    let ck = mean(vo * win * cos($k * w0 * time)) / nwin
+    let sk = mean(vo * win * sin($k * w0 * time)) / nwin
+    let harm = harm + ck * ck + sk * sk
+  end
+  let thd_dbc = 10 * log10(harm / (c1 * c1 + s1 * s1))
+  let vout_vppd = 4 * sqrt(c1 * c1 + s1 * s1)
+  echo "thd_dbc_$case = $&thd_dbc"
+  echo "vout_vppd_$case = $&vout_vppd"
+  let next = $step + 1
+  set step = "$&next"
+  destroy all
+end
+echo "vce_max_v = $vcehi"
 .endc
 .end

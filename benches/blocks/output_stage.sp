@@ -48,8 +48,8 @@ let idd_ma = 1000*i(vsupply)
 let ief_ma = 1000*@q.xdut.xqefp.qnpn13g2[ic]
 let icas_ma = 1000*@q.xdut.xqcasp.qnpn13g2[ic]
 let itail_ma = -1000*(@q.xdut.xqp1.qnpn13g2[ie]+@q.xdut.xqp2.qnpn13g2[ie]+@q.xdut.xqp3.qnpn13g2[ie]+@q.xdut.xqp4.qnpn13g2[ie]+@q.xdut.xqn1.qnpn13g2[ie]+@q.xdut.xqn2.qnpn13g2[ie]+@q.xdut.xqn3.qnpn13g2[ie]+@q.xdut.xqn4.qnpn13g2[ie])
-let vce_efp = v(vcc)-v(xdut.efp)
-let vce_efn = v(vcc)-v(xdut.efn)
+let vce_efp = v(xdut.efcol)-v(xdut.efp)
+let vce_efn = v(xdut.efcol)-v(xdut.efn)
 let vce_pairp = v(xdut.casn)-v(xdut.emitp)
 let vce_pairn = v(xdut.casp)-v(xdut.emitn)
 let vce_casp = v(outp)-v(xdut.casp)
@@ -73,6 +73,25 @@ echo "vce_pairn = $&vce_pairn"
 echo "vce_casp = $&vce_casp"
 echo "vce_casn = $&vce_casn"
 echo "vbc_pair = $&vbc_pair"
+
+* low-frequency sdd22 from two operating points with the heat settled
+let vout_sp0 = v(sp_outp)-v(sp_outn)
+let port_hi = v(vcc)+0.01
+let port_lo = v(vcc)-0.01
+let port_mid = v(vcc)
+set port_hi = "$&port_hi"
+set port_lo = "$&port_lo"
+set port_mid = "$&port_mid"
+echo "vout_sp = $&v(sp_outp)"
+alter vp3 dc = $port_hi
+alter vp4 dc = $port_lo
+op
+let dvout = v(sp_outp)-v(sp_outn)-op1.vout_sp0
+let zdiff = dvout/((0.02-dvout)/100)
+let sdd22_dc = (zdiff-100)/(zdiff+100)
+echo "sdd22_dc = $&sdd22_dc"
+alter vp3 dc = $port_mid
+alter vp4 dc = $port_mid
 
 * gain, bandwidth, group delay
 ac dec 50 10meg 100g
@@ -118,16 +137,20 @@ echo "sdd22 = $&sdd22_max"
 echo "sdd22_peak_ghz = $&sdd22_peak_ghz"
 
 * thd at 400 mvppd out, 2 ghz
-alter @vsp[sin] = [ 0 $amp_thd 2e9 ]
-alter @vsn[sin] = [ 0 $amp_thd 2e9 ]
-tran 1p 6n
-linearize v(outp) v(outn)
-let vod = v(outp)-v(outn)
-let t = time[2000,5999]
-let seg = vod[2000,5999]
-let c1 = 2*mean(seg*cos(2*pi*2e9*t))
-let s1 = 2*mean(seg*sin(2*pi*2e9*t))
-let fund = sqrt(c1^2+s1^2)
+foreach pass 1 2
+  alter @vsp[sin] = [ 0 $amp_thd 2e9 ]
+  alter @vsn[sin] = [ 0 $amp_thd 2e9 ]
+  tran 1p 6n
+  linearize v(outp) v(outn)
+  let vod = v(outp)-v(outn)
+  let t = time[2000,5999]
+  let seg = vod[2000,5999]
+  let c1 = 2*mean(seg*cos(2*pi*2e9*t))
+  let s1 = 2*mean(seg*sin(2*pi*2e9*t))
+  let fund = sqrt(c1^2+s1^2)
+  let amp_next = $amp_thd*0.2/fund
+  set amp_thd = "$&amp_next"
+end
 let harm = 0
 foreach k 2 3 4 5 6 7
   let ck = 2*mean(seg*cos(2*pi*$k*2e9*t))
@@ -140,12 +163,32 @@ echo "out_vppd = $&out_vppd"
 echo "thd_dbc = $&thd_dbc"
 
 * vce at 800 mvppd out
-alter @vsp[sin] = [ 0 $amp_swing 2e9 ]
-alter @vsn[sin] = [ 0 $amp_swing 2e9 ]
-tran 1p 3n
-let vce_ef = vecmax(v(vcc)-v(xdut.efp))
-let vce_pair = vecmax(v(xdut.casn)-v(xdut.emitp))
-let vce_cas = vecmax(v(outp)-v(xdut.casp))
+foreach pass 1 2 3
+  alter @vsp[sin] = [ 0 $amp_swing 2e9 ]
+  alter @vsn[sin] = [ 0 $amp_swing 2e9 ]
+  tran 1p 3n
+  let vce_ef = vecmax(v(xdut.efcol)-v(xdut.efp))
+  let vce_pair = vecmax(v(xdut.casn)-v(xdut.emitp))
+  let vce_cas = vecmax(v(outp)-v(xdut.casp))
+  let vce_efn = vecmax(v(xdut.efcol)-v(xdut.efn))
+  let vce_pairn = vecmax(v(xdut.casp)-v(xdut.emitn))
+  let vce_casn = vecmax(v(outn)-v(xdut.casn))
+  if vce_efn > vce_ef
+    let vce_ef = vce_efn
+  end
+  if vce_pairn > vce_pair
+    let vce_pair = vce_pairn
+  end
+  if vce_casn > vce_cas
+    let vce_cas = vce_casn
+  end
+  let vod = v(outp)-v(outn)
+  meas tran vod_max max vod from=1n to=3n
+  meas tran vod_min min vod from=1n to=3n
+  let swing_vppd = vod_max-vod_min
+  let amp_next = $amp_swing*0.8/swing_vppd
+  set amp_swing = "$&amp_next"
+end
 let vce_max_v = vce_ef
 if vce_pair > vce_max_v
   let vce_max_v = vce_pair
@@ -153,7 +196,6 @@ end
 if vce_cas > vce_max_v
   let vce_max_v = vce_cas
 end
-let swing_vppd = vecmax(v(outp)-v(outn))-vecmin(v(outp)-v(outn))
 echo "swing_vppd = $&swing_vppd"
 echo "vce_max_ef_v = $&vce_ef"
 echo "vce_max_pair_v = $&vce_pair"
@@ -164,9 +206,21 @@ echo "vce_max_v = $&vce_max_v"
 alter @vsp[sin] = [ 0 0.35 2e9 ]
 alter @vsn[sin] = [ 0 0.35 2e9 ]
 tran 1p 3n
-let vce_ef = vecmax(v(vcc)-v(xdut.efp))
+let vce_ef = vecmax(v(xdut.efcol)-v(xdut.efp))
 let vce_pair = vecmax(v(xdut.casn)-v(xdut.emitp))
 let vce_cas = vecmax(v(outp)-v(xdut.casp))
+let vce_efn = vecmax(v(xdut.efcol)-v(xdut.efn))
+let vce_pairn = vecmax(v(xdut.casp)-v(xdut.emitn))
+let vce_casn = vecmax(v(outn)-v(xdut.casn))
+if vce_efn > vce_ef
+  let vce_ef = vce_efn
+end
+if vce_pairn > vce_pair
+  let vce_pair = vce_pairn
+end
+if vce_casn > vce_cas
+  let vce_cas = vce_casn
+end
 let vce_max_full_v = vce_ef
 if vce_pair > vce_max_full_v
   let vce_max_full_v = vce_pair

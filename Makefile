@@ -1,0 +1,41 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+BLOCKS := input_buffer gain_cell output_stage bias_dac
+
+.PHONY: all typical test signoff blocks corners pattern plots clean
+
+all: test signoff
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+pattern: tests/cases/pam4_prbs7.spice
+
+tests/cases/pam4_prbs7.spice: tests/cases/make_pam4.py
+	python3 $< --output $@
+
+typical: $(VENV)/done tests/cases/pam4_prbs7.spice
+	signoff sim signoff/faiga.toml function --corner tt
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/done tests/cases/pam4_prbs7.spice
+	signoff run signoff/faiga.toml
+
+blocks:
+	for block in $(BLOCKS); do scripts/run_block.sh benches/blocks/$$block.sp tt || exit 1; done
+
+corners:
+	for corner in $(CORNERS); do for block in $(BLOCKS); do \
+	  echo "$$block $$corner"; scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; done
+
+plots: $(VENV)/done
+	$(PYTHON) -m measure.plots build/signoff/faiga doc/plots
+
+clean:
+	rm -rf build
