@@ -48,10 +48,10 @@ XMoffd vbd pdi gnd gnd sg13_hv_nmos w=2u l=0.45u
 
 * ladders, vcas fixed and vctrl moved by the code
 XRa vcc top gnd rppd w=8u l=1.27u ; 50 ohm, vcas at vcc - 0.40
-XRb top vcas gnd rppd w=8u l=1.27u ; 50 ohm, matched to Rd
-XRd top vctrl gnd rppd w=8u l=1.27u ; 50 ohm
+XRb top vcas gnd rppd w=8u l=1.65u ; 64 ohm, matched to Rd
+XRd top vctrl gnd rppd w=8u l=1.65u ; 64 ohm, 7.5 mV a unit
 XMcas top vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10 ; 2 mA sets the ladder level
-XMoff vcas vbd gnd gnd sg13_hv_nmos w=47.5u l=0.5u ng=5 ; 9.5 units centre code 0 near -2 dB
+XMoff vcas vbd gnd gnd sg13_hv_nmos w=38.5u l=0.5u ng=4 ; 7.7 units centre code 0 near -2 dB
 XCtop top vcc cap_cmim w=40u l=40u
 XCcas vcas vcc cap_cmim w=40u l=40u
 XCctrl vctrl vcc cap_cmim w=40u l=40u
