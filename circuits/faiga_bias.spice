@@ -10,11 +10,11 @@ XMpd2p pdi pdb vcc vcc sg13_hv_pmos w=4u l=0.4u
 XMref iref iref gnd gnd sg13_hv_nmos w=5u l=0.5u ; 100 uA at the sink density
 XMshunt iref pdi gnd gnd sg13_hv_nmos w=2u l=0.45u ; holds the pin low in power-down
 
-* boost to 1 mA so vbn charges fast on release
-XMup vbp iref gnd gnd sg13_hv_nmos w=50u l=0.5u ng=5 ; 10 x reference
-XMpdio vbp vbp vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8 ; 1 mA near 1.3 V
-XMpmir vbn vbp vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8
-XMvbn vbn vbn gnd gnd sg13_hv_nmos w=50u l=0.5u ng=5 ; 1 mA sets the sink density
+* boost to 0.5 mA so vbn charges fast on release
+XMup vbp iref gnd gnd sg13_hv_nmos w=25u l=0.5u ng=5 ; 5 x reference
+XMpdio vbp vbp vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ; 0.5 mA near 1.3 V
+XMpmir vbn vbp vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
+XMvbn vbn vbn gnd gnd sg13_hv_nmos w=25u l=0.5u ng=5 ; 0.5 mA sets the sink density
 
 * power-down clamps
 XMpoff vbp pdb vcc vcc sg13_hv_pmos w=4u l=0.4u
