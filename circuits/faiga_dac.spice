@@ -37,9 +37,9 @@ XQba nc na nptat gnd npn13G2 Nx=8 ; 8:1 area for vt ln 32 at 25 uA
 XQbb nc na nptat gnd npn13G2 Nx=8
 XMcc vpp nb nc gnd sg13_hv_nmos w=10u l=0.5u ; holds qb near 0.8 V vce
 XRptat nptat gnd gnd rppd w=2u l=26u ; about 3.6 kohm, wide for matching
-XMpc vpp vpp vcc vcc sg13_hv_pmos w=20u l=4u ; large, sets every unit
-XMpd vbd vpp vcc vcc sg13_hv_pmos w=80u l=4u ng=4 ; 4 x the ptat branch
-XMnd vbd vbd gnd gnd sg13_hv_nmos w=20u l=2u ng=2 ; one unit, long for matching
+XMpc vpp vpp vcc vcc sg13_hv_pmos w=10u l=2u ; sets every unit, sized for matching and wake-up
+XMpd vbd vpp vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ; 4 x the ptat branch
+XMnd vbd vbd gnd gnd sg13_hv_nmos w=10u l=1u ng=2 ; one unit
 XCbd vbd gnd cap_cmim w=10u l=10u
 
 * power-down clamps
@@ -52,25 +52,25 @@ XRa vcc top gnd rppd w=8u l=1.27u ; 50 ohm, vcas at vcc - 0.40
 XRb top vcas gnd rppd w=8u l=1.76u ; 68 ohm, matched to Rd
 XRd top vctrl gnd rppd w=8u l=1.76u ; 68 ohm, 7.5 mV a unit
 XMcas top vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10 ; 2 mA sets the ladder level
-XMoff vcas vbd gnd gnd sg13_hv_nmos w=160u l=2u ng=16 ; 8 units centre code 0 near -2 dB
+XMoff vcas vbd gnd gnd sg13_hv_nmos w=80u l=1u ng=16 ; 8 units centre code 0 near -2 dB
 XCtop top vcc cap_cmim w=40u l=40u
 XCcas vcas vcc cap_cmim w=40u l=40u
 XCctrl vctrl vcc cap_cmim w=40u l=40u
 
 * binary units, steered to vctrl or to top
-XMu4 n4 vbd gnd gnd sg13_hv_nmos w=320u l=2u ng=32
+XMu4 n4 vbd gnd gnd sg13_hv_nmos w=160u l=1u ng=32
 XMs4a vctrl g4 n4 gnd sg13_hv_nmos w=32u l=0.45u ng=4
 XMs4b top g4b n4 gnd sg13_hv_nmos w=32u l=0.45u ng=4
-XMu3 n3 vbd gnd gnd sg13_hv_nmos w=160u l=2u ng=16
+XMu3 n3 vbd gnd gnd sg13_hv_nmos w=80u l=1u ng=16
 XMs3a vctrl g3 n3 gnd sg13_hv_nmos w=16u l=0.45u ng=2
 XMs3b top g3b n3 gnd sg13_hv_nmos w=16u l=0.45u ng=2
-XMu2 n2 vbd gnd gnd sg13_hv_nmos w=80u l=2u ng=8
+XMu2 n2 vbd gnd gnd sg13_hv_nmos w=40u l=1u ng=8
 XMs2a vctrl g2 n2 gnd sg13_hv_nmos w=8u l=0.45u
 XMs2b top g2b n2 gnd sg13_hv_nmos w=8u l=0.45u
-XMu1 n1 vbd gnd gnd sg13_hv_nmos w=40u l=2u ng=4
+XMu1 n1 vbd gnd gnd sg13_hv_nmos w=20u l=1u ng=4
 XMs1a vctrl g1 n1 gnd sg13_hv_nmos w=4u l=0.45u
 XMs1b top g1b n1 gnd sg13_hv_nmos w=4u l=0.45u
-XMu0 n0 vbd gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+XMu0 n0 vbd gnd gnd sg13_hv_nmos w=10u l=1u ng=2
 XMs0a vctrl g0 n0 gnd sg13_hv_nmos w=2u l=0.45u
 XMs0b top g0b n0 gnd sg13_hv_nmos w=2u l=0.45u
 
