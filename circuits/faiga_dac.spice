@@ -49,8 +49,8 @@ XMoffd vbd pdi gnd gnd sg13_hv_nmos w=2u l=0.45u
 
 * ladders, vcas fixed and vctrl moved by the code
 XRa vcc top gnd rppd w=8u l=1.27u ; 50 ohm, vcas at vcc - 0.40
-XRb top vcas gnd rppd w=8u l=1.76u ; 68 ohm, matched to Rd
-XRd top vctrl gnd rppd w=8u l=1.76u ; 68 ohm, 7.5 mV a unit
+XRb top vcas gnd rppd w=8u l=1.86u ; 72 ohm, matched to Rd
+XRd top vctrl gnd rppd w=8u l=1.86u ; 72 ohm, 8 mV a unit
 XMcas top vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10 ; 2 mA sets the ladder level
 XMoff vcas vbd gnd gnd sg13_hv_nmos w=80u l=1u ng=16 ; 8 units centre code 0 near -2 dB
 XCtop top vcc cap_cmim w=40u l=40u

@@ -7,10 +7,10 @@ XQ2a emp bufn degn gnd npn13G2 Nx=10
 XQ2b emp bufn degn gnd npn13G2 Nx=10
 
 * degeneration
-XREp degp tail gnd rppd w=12u l=0.75u    ; 22 ohm with end resistance
-XREn degn tail gnd rppd w=12u l=0.75u
-XCEp degp tail cap_cmim w=11.5u l=11.5u    ; 200 fF, zero near 36 GHz
-XCEn degn tail cap_cmim w=11.5u l=11.5u
+XREp degp tail gnd rppd w=14u l=0.75u    ; 19 ohm with end resistance, noise against linearity
+XREn degn tail gnd rppd w=14u l=0.75u
+XCEp degp tail cap_cmim w=12.5u l=12.5u    ; 235 fF, zero near 36 GHz
+XCEn degn tail cap_cmim w=12.5u l=12.5u
 
 * tail sink
 XMt tail vbn gnd gnd sg13_hv_nmos w=740u l=0.5u ng=74    ; 14 mA at 1.1 V vds

@@ -1,8 +1,8 @@
 .subckt faiga_output_stage vcc gnd midp midn outp outn vcas2 vbn
 
 * follower base resistors
-XRbsp midp basep gnd rppd w=6u l=0.65u ; 40 ohm peaks the follower into the pair capacitance
-XRbsn midn basen gnd rppd w=6u l=0.65u ; 40 ohm peaks the follower into the pair capacitance
+XRbsp midp basep gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pair capacitance
+XRbsn midn basen gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pair capacitance
 
 * followers
 XQefp efcol basep efp gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
