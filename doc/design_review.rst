@@ -20,7 +20,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-2
      - A constant control voltage spreads the code-0 attenuation by 5 to 6 dB over temperature, resistors and beta, so either gain_bottom or thd_bottom fails at a corner.
      - blocks
-     - The control voltage difference is a resistor times a PTAT unit current from a delta-Vbe branch fed by iref. Base current on the 68 ohm ladder legs is at most 36 uA (2.4 mV). Code 0 sits near -2 dB at typical.
+     - The control voltage difference is a resistor times a PTAT unit current from a delta-Vbe branch fed by iref. Base current on the 72 ohm ladder legs is at most about 36 uA (2.6 mV). Code 0 sits near -2 dB at typical.
      - rows gain_bottom and thd_bottom at every corner
    * - DR-3
      - A sink rail held near threshold in power-down leaks 0.13 to 0.57 mA through the sink mirror at 85 C.
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C-2
      - Separate vcas and vctrl ladders, each dropping about 0.4 V, turn a 1% current mismatch into 4 mV of control error, about 1.2 dB at code 0.
      - blocks
-     - Both control nodes hang from one ladder top. Only the PTAT offset (8 units on vcas) and the code current (on vctrl) differ, each on 68 ohm, so no 0.4 V drop is subtracted. The PTAT mirror and unit devices were enlarged. A fixed-seed mismatch run of code-0 gain is a row of its own.
+     - Both control nodes hang from one ladder top. Only the PTAT offset (8 units on vcas) and the code current (on vctrl) differ, each on 72 ohm, so no 0.4 V drop is subtracted. The PTAT mirror and unit devices were enlarged. A fixed-seed mismatch run of code-0 gain is a row of its own.
      - row gain_bottom_mismatch (30 samples)
    * - C-3
      - A wake-up bench at code 31 hides slow settling of the control difference, which matters most at code 0.

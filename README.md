@@ -1,0 +1,119 @@
+# FAIGA
+
+FAIGA is a differential variable-gain amplifier hard macro on IHP SG13G2 for the receive path of a 50 Gbit/s PAM-4 optical link. It sits between the transimpedance amplifier and the slicer and sets the signal level over a 5-bit gain code. Gain is controlled by current steering in the cascode of a degenerated HBT pair: beside each cascode device a parallel HBT, with its base on a control voltage, takes part of the signal current to vcc. A replica steering branch injects the DC current that steering removes, so the output common mode holds at every code. npn13G2 HBTs carry the signal, and sg13_hv MOS devices form the sinks, switches, control DAC and pin buffers.
+
+```
+ inp/inn ──► input buffer ──► gain cell ─────────────► output stage ──► outp/outn
+ 50 Ω/side    2 × 50 Ω rppd    degenerated pair          followers into    1 kΩ back-termination
+ vcc-0.3 V    followers        cascode + steering        cascoded CML      load 50 Ω + 40 fF per side
+                               + CM compensation
+                                   ▲ vcas ▲ vctrl              ▲ vcas2
+ gain[4:0] ─► control DAC ─────────┴──────┘                    │
+              PTAT unit, binary units steered to vctrl         │
+ iref, pd ──► bias mirror ── vbn to every sink, iref_dac, ─────┘
+```
+
+All circuits are hand-written SPICE subcircuits in `circuits/`, one block a file. The core (gain cell and output stage) is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+
+## Results
+
+Figures from the `signoff run signoff/faiga.toml` made for this revision on 2026-12-20, on the schematic (ngspice 45, IHP SG13G2 0.3.0). The worst corner is given where a row runs at five corners. The last row is the project's own: the bottom-code gain in each of 30 fixed-seed mismatch samples.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain range in a PAM-4 transient, whole macro, typical corner | at least 15 dB | 23.91 dB | tt | met (schematic) |
+| Gain range in a PAM-4 transient, whole macro | at least 15 dB | 22.23 dB | slow_hot | met (schematic) |
+| Gain at 1 GHz, top code | at least 15 dB | 21.7 dB | slow_hot | met (schematic) |
+| Gain at 1 GHz, bottom code | at most 0 dB | -1.55 dB | slow_cold | met (schematic) |
+| -3 dB bandwidth, top code | at least 20 GHz | 22.63 GHz | slow_hot | met (schematic) |
+| -3 dB bandwidth, middle code | at least 20 GHz | 22.58 GHz | slow_hot | met (schematic) |
+| -3 dB bandwidth, bottom code | at least 20 GHz | 25.31 GHz | slow_hot | met (schematic) |
+| Stretch: -3 dB bandwidth, top code, extracted | at least 25 GHz | 22.63 GHz | slow_hot | missed, stretch (schematic) |
+| Stretch: -3 dB bandwidth, middle code, extracted | at least 25 GHz | 22.58 GHz | slow_hot | missed, stretch (schematic) |
+| Stretch: -3 dB bandwidth, bottom code, extracted | at least 25 GHz | 25.31 GHz | slow_hot | met, stretch (schematic) |
+| Group-delay variation 0.3 to 20 GHz, top code | at most 6 ps | 3.859 ps | fast_cold | met (schematic) |
+| Group-delay variation 0.3 to 20 GHz, middle code | at most 6 ps | 4.799 ps | fast_cold | met (schematic) |
+| Group-delay variation 0.3 to 20 GHz, bottom code | at most 6 ps | 3.598 ps | fast_cold | met (schematic) |
+| Input-referred noise at 10 GHz, top code, differential, source excluded | at most 4 nV/rtHz | 3.914 nV/rtHz | slow_hot | met (schematic) |
+| THD at 400 mVppd output, 2 GHz, top code | at most -30 dBc | -45.67 dBc | slow_cold | met (schematic) |
+| THD at 400 mVppd output, 2 GHz, middle code | at most -30 dBc | -45.74 dBc | slow_cold | met (schematic) |
+| THD at 400 mVppd output, 2 GHz, bottom code | at most -30 dBc | -37.17 dBc | fast_hot | met (schematic) |
+| Gain within 0.5 dB of final after power-down release | at most 100 ns | 42 ns | slow_cold | met (schematic) |
+| Supply power, powered up, typical | at most 250 mW | 239.2 mW | tt | met (schematic) |
+| Supply current in power-down at 85 C, bench reference excluded | at most 50 uA | 0.3107 uA | slow_cold temp=85 | met (schematic) |
+| Largest collector-emitter voltage of any HBT, in every state | at most 1.6 V | 1.479 V | slow_cold | met (schematic) |
+| Least Rollett mu of the differential two-port, 10 MHz to 100 GHz, every code | at least 1  | 1.068 | fast_cold | met (schematic) |
+| Largest gain difference between the model and the transistors, every code | at most 0.5 dB | not built |  | pending: the model is not built |
+| Untrimmed differential output offset, top code, mean and 3 sigma, reported | at least -50, at most 50 mV | -323.3 mV | tt, 3sigma of 30 samples | missed, stretch (schematic) |
+| Gain at 1 GHz, bottom code, every fixed-seed mismatch sample | at most 0 dB | 0.191 dB | tt sample 5 | missed (schematic) |
+
+Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons. The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size.
+
+The plots below come from the same run at tt on the schematic. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 50 MHz shows below the 0.3 GHz edge of the group-delay row.
+
+![gain](doc/plots/gain.png)
+![group delay](doc/plots/group_delay.png)
+![gain against code](doc/plots/gain_code.png)
+![wake-up](doc/plots/wakeup.png)
+
+## Set-up and use
+
+The project needs `signoff` (the sign-off command on the machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+On a fresh machine these two commands do all the set-up. The first runs the main job, the whole-circuit PAM-4 transient at the typical corner. The second installs the Python packages in `build/venv` and runs the tests of the measurement code.
+
+```
+make typical
+make test
+```
+
+`make signoff` runs every row at every corner, the mismatch samples and the planted fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make plots` redraws the datasheet plots from the last sign-off run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in `signoff/`.
+
+CI_TIME
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vcc, gnd | supply | 3.3 V ±10% | single supply |
+| inp, inn | input | common mode vcc − 0.3 V | 50 Ω per side source, DC-coupled, 100 Ω differential termination |
+| outp, outn | output | common mode about vcc − 0.3 V | open collectors with 1 kΩ back-termination, for 50 Ω rppd to vcc and 40 fF per side |
+| gain4 … gain0 | input | 0 / vcc CMOS | code 31 is the highest gain, 0 the lowest |
+| pd | input | 0 / vcc CMOS | high powers the macro down |
+| iref | input | 100 µA into the pin | reference current, shunted to gnd inside in power-down |
+
+The input common mode must be held by the driving stage in power-down too.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| input buffer | circuits/faiga_input_buffer.spice | vcc gnd inp inn bufp bufn vbn |
+| gain cell | circuits/faiga_gain_cell.spice | vcc gnd bufp bufn midp midn vcas vctrl vbn |
+| output stage | circuits/faiga_output_stage.spice | vcc gnd midp midn outp outn vcas2 vbn |
+| bias mirror | circuits/faiga_bias.spice | vcc gnd iref pd vbn vcas2 iref_dac |
+| control DAC | circuits/faiga_dac.spice | vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl |
+| top level | circuits/faiga.spice | vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref |
+
+The control DAC makes both cascode control voltages from one ladder top, so that only the code current and a PTAT offset separate vctrl from vcas. For this reason vcas comes from the DAC and not from the bias mirror. The bias mirror drives vbn through a 0.5 mA boost mirror and grounds every sink gate in power-down.
+
+## Benches and measurements
+
+Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, and iref from its own supply. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, THD, gain range of the PAM-4 transient, wake-up time, Vce of every HBT, and μ through scikit-rf), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| function | transient, 25 GBd PAM-4, code 31 then 0 through the pins | range_db |
+| ac | AC from 10 MHz at codes 31, 16, 0 | gain, bandwidth, group-delay variation |
+| noise | .noise at code 31, source resistors noiseless | vn_in_nv (source EMF), vn_pin_nv |
+| thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
+| wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest |
+| supply | transient on, then power-down | p_on_mw, i_pd_ua |
+| stress | transient through power-up, 0.64 Vppd input at codes 31 and 0, power-down and wake-up | vce_max_v |
+| sp | 4-port .sp at all 32 codes | mu_min |
+| offset | operating point at code 31, one mismatch sample a run | vos_mv |
+| match | AC at code 0, one mismatch sample a run | gain_bottom_db |
+
+## Documents
+
+`doc/design_review.rst` holds the review findings and the rows that cover them. `doc/failures/` holds a short note for each design failure met, with its cause, its fix and the attempts made.
