@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.data import load_ac, print_figures
+from measure.data import folder_parser, load_ac, print_figures
 
 
 def magnitude_db(response):
@@ -58,8 +56,7 @@ def figures(folder, codes=("top", "mid", "bottom")):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="gain, bandwidth and group delay of ac runs")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = folder_parser("gain, bandwidth and group delay of ac runs")
     args = parser.parse_args(argv)
     print_figures(figures(args.folder))
 

@@ -1,3 +1,6 @@
+import argparse
+import os
+
 import numpy as np
 
 
@@ -39,3 +42,10 @@ def print_figures(figures):
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+
+def folder_parser(description):
+    """Command line of a bench's post script; the folder defaults to the run's own."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    return parser

@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.data import load_waves, print_figures
+from measure.data import folder_parser, load_waves, print_figures
 
 
 def fitted_gain(time, source, output, start, stop, step=0.5e-12, max_delay=200e-12):
@@ -45,8 +43,7 @@ def figures(folder, top, bottom):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="gain range between two windows of a transient")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = folder_parser("gain range between two windows of a transient")
     parser.add_argument("--top", type=float, nargs=2, required=True, metavar=("START", "STOP"))
     parser.add_argument("--bottom", type=float, nargs=2, required=True, metavar=("START", "STOP"))
     args = parser.parse_args(argv)

@@ -1,12 +1,10 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from measure.data import load_columns, print_figures
+from measure.data import folder_parser, load_columns, print_figures
 
 
 def load_four_port(path):
@@ -56,8 +54,7 @@ def figures(folder, codes=range(32)):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="least mu of the differential two-port over every code")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = folder_parser("least mu of the differential two-port over every code")
     args = parser.parse_args(argv)
     print_figures(figures(args.folder))
 

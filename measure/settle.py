@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.data import load_waves, print_figures
+from measure.data import folder_parser, load_waves, print_figures
 
 
 def envelope(time, signal, tone, start):
@@ -54,8 +52,7 @@ def figures(folder, tone, release, codes=("top", "mid", "bottom")):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="wake-up time to 0.5 dB of the final gain")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = folder_parser("wake-up time to 0.5 dB of the final gain")
     parser.add_argument("--tone", type=float, default=1e9)
     parser.add_argument("--release", type=float, required=True)
     args = parser.parse_args(argv)

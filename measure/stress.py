@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.data import print_figures
+from measure.data import folder_parser, print_figures
 
 GROUND = {"0", "gnd"}
 
@@ -118,8 +116,7 @@ def vce_max(netlists, raw):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="largest collector-emitter voltage of every HBT")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = folder_parser("largest collector-emitter voltage of every HBT")
     parser.add_argument("--raw", default="stress.raw")
     args = parser.parse_args(argv)
     folder = Path(args.folder)

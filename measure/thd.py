@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.data import load_waves, print_figures
+from measure.data import folder_parser, load_waves, print_figures
 
 
 def harmonics(time, signal, tone, periods=8, count=7, points=4096):
@@ -40,8 +38,7 @@ def figures(folder, tone, target_vppd, tolerance, codes=("top", "mid", "bottom")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="total harmonic distortion, harmonics 2 to 7")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = folder_parser("total harmonic distortion, harmonics 2 to 7")
     parser.add_argument("--tone", type=float, default=2e9)
     parser.add_argument("--vppd", type=float, default=0.4)
     parser.add_argument("--tolerance", type=float, default=0.05)
