@@ -65,17 +65,17 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C-1
      - A strong input at code 31 before the gain is reduced fully switches the gain cell, and the output followers may exceed 1.6 V.
      - risks a row
-     - The stress bench applies the largest input, 0.64 Vppd at the pins, at codes 31 and 0 and through power-down and wake-up. The output followers share a 10 ohm collector resistor that takes 0.1 V off their Vce at full switching.
+     - The stress bench applies the largest input, 0.64 Vppd at the pins, at codes 31 and 0 and through power-down and wake-up. The output followers share a 10 ohm collector resistor that takes 0.1 V off their Vce at full switching. They remain the worst devices, at 1.48 V at slow_cold.
      - row vce_max at every corner
    * - C-2
      - Separate vcas and vctrl ladders, each dropping about 0.4 V, turn a 1% current mismatch into 4 mV of control error, about 1.2 dB at code 0.
      - blocks
-     - Both control nodes hang from one ladder top. Only the PTAT offset (8 units on vcas) and the code current (on vctrl) differ, each on 72 ohm, so no 0.4 V drop is subtracted. The PTAT mirror and unit devices were enlarged. A fixed-seed mismatch run of code-0 gain is a row of its own.
+     - Both control nodes hang from one ladder top. Only the PTAT offset (8 units on vcas) and the code current (on vctrl) differ, each on 72 ohm, so no 0.4 V drop is subtracted. The PTAT mirror and unit devices were enlarged. A fixed-seed mismatch run of code-0 gain is a row of its own. It still misses by 0.19 dB in one of 30 samples, because the kit draws each HBT's area with a 10% sigma, and is listed as pending.
      - row gain_bottom_mismatch (30 samples)
    * - C-3
      - A wake-up bench at code 31 hides slow settling of the control difference, which matters most at code 0.
      - risks a row
-     - The wakeup bench runs codes 31, 16 and 0 and reports the longest settling time.
+     - The wakeup bench runs codes 31, 16 and 0 and reports the longest settling time. The case held: code 0 is the slowest (42 ns at slow_cold), and one intermediate DAC with long mirror devices took about 130 ns.
      - row wakeup
    * - C-4
      - Model noise scaled from the top code is far too low at low gain, because noise arising after the steering is not attenuated.
