@@ -1,6 +1,6 @@
 # Self-heating in AC and in transient disagree
 
-The output-stage block bench (benches/blocks/output_stage.sp, tt, schematic) prints the low-frequency gain step of the stage twice. From AC, gain at 10 MHz minus gain at 1 GHz is -0.18 dB. From a 2 MHz transient against the 1 GHz AC gain it is +0.26 dB. A single common-emitter npn13G2 on a scratch deck gave a DC incremental gain of -5.17 and an AC gain of -2.30 at 10 kHz with self-heating on, and -2.72 for both with it off.
+The output-stage block bench (benches/blocks/output_stage.sp, tt, schematic) prints the low-frequency gain step of the stage twice. From AC, gain at 10 MHz minus gain at 1 GHz is -0.18 dB. From a 2 MHz transient against the 1 GHz AC gain it is +0.26 dB. A single common-emitter npn13G2 on a scratch deck, not kept in the project, gave a DC incremental gain of -5.17 and an AC gain of -2.30 at 10 kHz with self-heating on, and -2.72 for both with it off.
 
 Cause: not found. ngspice's small-signal linearisation of the VBIC thermal node does not reproduce the operating point's own thermal feedback.
 
