@@ -35,7 +35,7 @@ corners:
 	  echo "$$block $$corner"; scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; done
 
 plots: $(VENV)/done
-	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots
+	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "schematic, tt, signoff run"
 
 clean:
 	rm -rf build

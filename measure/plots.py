@@ -33,12 +33,11 @@ def frequency_plots(folder, output, label):
 
 
 def code_plot(folder, output, label):
-    codes, gains = [], []
-    for code in range(32):
+    codes, gains = range(32), []
+    for code in codes:
         frequency, s = load_four_port(folder / f"sp_{code:02d}.txt")
         dd = differential(frequency, s)
         gains.append(float(np.interp(9.0, np.log10(frequency), 20 * np.log10(np.abs(dd[:, 1, 0])))))
-        codes.append(code)
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.plot(codes, gains, "o-")
     axis.set(xlabel="gain code", ylabel="|Sdd21| at 1 GHz (dB)", title=f"gain against code, {label}")

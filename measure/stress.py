@@ -110,9 +110,8 @@ def vce_max(netlists, raw):
             raise ValueError(f"node {node} is not in the raw file")
         return waves[node]
 
-    peaks = sorted(((float(np.max(voltage(collector) - voltage(emitter))), path)
-                    for path, collector, emitter in terminals), reverse=True)
-    return peaks[0][0], peaks[0][1], len(terminals), peaks
+    return sorted(((float(np.max(voltage(collector) - voltage(emitter))), path)
+                   for path, collector, emitter in terminals), reverse=True)
 
 
 def main(argv=None):
@@ -121,10 +120,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     netlists = [folder / "run.sp"] + ([folder / "cells.spice"] if (folder / "cells.spice").exists() else [])
-    value, where, count, peaks = vce_max(netlists, folder / args.raw)
+    peaks = vce_max(netlists, folder / args.raw)
     for peak, path in peaks[:5]:
         print(f"vce peak {peak:.3f} V at {path}")
-    print_figures({"vce_max_v": value, "hbt_count": count})
+    print_figures({"vce_max_v": peaks[0][0], "hbt_count": len(peaks)})
 
 
 if __name__ == "__main__":

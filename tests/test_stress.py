@@ -31,10 +31,10 @@ def case(tmp_path, first, second):
 
 @pytest.mark.parametrize("first, second, where", [(1.2, 1.5, "xdut.xq2"), (1.5, 1.2, "xdut.xq1")])
 def test_largest_vce_in_either_order(tmp_path, first, second, where):
-    value, path, count, _ = case(tmp_path, first, second)
-    assert value == pytest.approx(1.5)
-    assert path == where
-    assert count == 2
+    peaks = case(tmp_path, first, second)
+    assert peaks[0][0] == pytest.approx(1.5)
+    assert peaks[0][1] == where
+    assert len(peaks) == 2
 
 
 def test_missing_node_fails(tmp_path):
