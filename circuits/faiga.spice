@@ -1,14 +1,12 @@
 .include faiga_input_buffer.spice
-.include faiga_gain_cell.spice
-.include faiga_output_stage.spice
+.include faiga_core.spice
 .include faiga_bias.spice
 .include faiga_dac.spice
 
 .subckt faiga vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref
 
 xbuf vcc gnd inp inn bufp bufn vbn faiga_input_buffer
-xcell vcc gnd bufp bufn midp midn vcas vctrl vbn faiga_gain_cell
-xout vcc gnd midp midn outp outn vcas2 vbn faiga_output_stage
+xcore vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
 xbias vcc gnd iref pd vbn vcas2 iref_dac faiga_bias
 xdac vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
 
@@ -17,8 +15,6 @@ XCWinp inp gnd cparasitic c=10f
 XCWinn inn gnd cparasitic c=10f
 XCWbufp bufp gnd cparasitic c=8f
 XCWbufn bufn gnd cparasitic c=8f
-XCWmidp midp gnd cparasitic c=8f
-XCWmidn midn gnd cparasitic c=8f
 XCWoutp outp gnd cparasitic c=10f
 XCWoutn outn gnd cparasitic c=10f
 XCWvbn vbn gnd cparasitic c=100f ; rail runs to every sink

@@ -29,7 +29,7 @@ for f in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $f"
   echo ".lib $models/cornerHBT.lib hbt_$pas"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  sed -e '1d' -e "s|^\.include circuits/|.include $root/circuits/|" "$deck"
+  sed -e '1d' -e "s#^\.include \(circuits\|benches\)/#.include $root/\1/#" "$deck"
 } > "$out/run.sp"
 
 cd "$out"

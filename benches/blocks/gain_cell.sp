@@ -1,5 +1,5 @@
-gain cell block bench
-.include circuits/faiga_gain_cell.spice
+gain cell block bench, inside the core with the output stage as its load
+.include circuits/faiga_core.spice
 
 .param dv=-0.2 vid=0.22 fin=2g
 .option warn=1
@@ -23,11 +23,14 @@ Rcas vcasi vcas 100
 Vctl vctrli vcasi {dv}
 Rctl vctrli vctrl 100
 
-X1 vccb 0 bufp bufn midp midn vcas vctrl vbn faiga_gain_cell
+Vcas2 vcas2 0 {vdd-0.40}
+X1 vccb 0 bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
 
-* output stage input
-Clp midp 0 25f
-Cln midn 0 25f
+* next stage load
+XRlp vccb outp 0 rppd w=8u l=1.27u
+XRln vccb outn 0 rppd w=8u l=1.27u
+XClp outp 0 cap_cmim w=5.1u l=5.1u
+XCln outn 0 cap_cmim w=5.1u l=5.1u
 
 .control
 set num_threads=1
@@ -36,8 +39,8 @@ set num_threads=1
 op
 let dc_bufp_v = v(bufp)
 let dc_emitter_v = v(x1.emp)
-let dc_midp_v = v(midp)
-let dc_out_drop_v = v(vccb) - v(midp)
+let dc_midp_v = v(x1.midp)
+let dc_out_drop_v = v(vccb) - v(x1.midp)
 let dc_tail_vds_v = v(x1.tail)
 let dc_comp_vds_v = v(x1.compp)
 let i_tail_ma = @n.x1.xmt.nsg13_hv_nmos[ids] * 1e3
@@ -52,7 +55,7 @@ echo "dc_comp_vds_v = $&dc_comp_vds_v"
 echo "i_tail_ma = $&i_tail_ma"
 echo "i_comp_ma = $&i_comp_ma"
 echo "i_supply_ma = $&i_supply_ma"
-let cmv = (v(midp) + v(midn)) / 2
+let cmv = (v(x1.midp) + v(x1.midn)) / 2
 set cmref = "$&cmv"
 
 * base currents drawn from the rails
@@ -74,7 +77,7 @@ echo "i_supply_ma_p060 = $&i_supply_ma"
 alterparam dv = -0.4
 reset
 ac dec 10 1e9 10e9
-let gdb = db((v(midp) - v(midn)) / (v(bufp) - v(bufn)))
+let gdb = db((v(x1.midp) - v(x1.midn)) / (v(bufp) - v(bufn)))
 meas ac g_unsteered find gdb at=1e9
 echo "g_unsteered = $&g_unsteered"
 destroy all
@@ -92,11 +95,11 @@ foreach point m200 m190 m180 m170 m160 m150 m140 m130 m120 m110 m100 m090 m080 m
   alterparam dv = $&dvv
   reset
   op
-  let cm_shift_mv = ((v(midp) + v(midn)) / 2 - $cmref) * 1e3
+  let cm_shift_mv = ((v(x1.midp) + v(x1.midn)) / 2 - $cmref) * 1e3
   echo "cm_shift_mv_$point = $&cm_shift_mv"
   set cmnow = "$&cm_shift_mv"
   ac dec 50 10meg 200g
-  let h = (v(midp) - v(midn)) / (v(bufp) - v(bufn))
+  let h = (v(x1.midp) - v(x1.midn)) / (v(bufp) - v(bufn))
   let gdb = db(h)
   let gd = -deriv(cph(h)) / (2 * pi)
   meas ac g1g find gdb at=1e9
@@ -160,8 +163,8 @@ foreach case m200_022 p030_064 p050_064 m200_064 p100_064
   let vce_pair = vecmax(v(x1.emn) - v(x1.degp))
   let x = vecmax(v(x1.emp) - v(x1.degn))
   let vce_pair = (vce_pair + x + abs(vce_pair - x)) / 2
-  let vce_cascode = vecmax(v(midn) - v(x1.emn))
-  let x = vecmax(v(midp) - v(x1.emp))
+  let vce_cascode = vecmax(v(x1.midn) - v(x1.emn))
+  let x = vecmax(v(x1.midp) - v(x1.emp))
   let vce_cascode = (vce_cascode + x + abs(vce_cascode - x)) / 2
   let vce_steering = vecmax(v(x1.stn) - v(x1.emn))
   let x = vecmax(v(x1.stp) - v(x1.emp))
@@ -169,8 +172,8 @@ foreach case m200_022 p030_064 p050_064 m200_064 p100_064
   let vce_copy_cascode = vecmax(v(vccb) - v(x1.compp))
   let x = vecmax(v(vccb) - v(x1.compn))
   let vce_copy_cascode = (vce_copy_cascode + x + abs(vce_copy_cascode - x)) / 2
-  let vce_copy_steering = vecmax(v(midp) - v(x1.compp))
-  let x = vecmax(v(midn) - v(x1.compn))
+  let vce_copy_steering = vecmax(v(x1.midp) - v(x1.compp))
+  let x = vecmax(v(x1.midn) - v(x1.compn))
   let vce_copy_steering = (vce_copy_steering + x + abs(vce_copy_steering - x)) / 2
   echo "vce_pair_v_$case = $&vce_pair"
   echo "vce_cascode_v_$case = $&vce_cascode"
@@ -182,8 +185,8 @@ foreach case m200_022 p030_064 p050_064 m200_064 p100_064
     let x = (x + $group + abs(x - $group)) / 2
   end
   set vcehi = "$&x"
-  linearize v(midp) v(midn)
-  let vo = v(midp) - v(midn)
+  linearize v(x1.midp) v(x1.midn)
+  let vo = v(x1.midp) - v(x1.midn)
   let win = time gt 2e-9
   let nwin = mean(win)
   let w0 = 2 * pi * 2e9

@@ -1,7 +1,7 @@
-* output stage block bench
-.include circuits/faiga_output_stage.spice
+output stage block bench, inside the core at the top code
+.include circuits/faiga_core.spice
 
-.option warn=1
+.option warn=1 method=gear reltol=1e-4
 
 * supply and bias
 vcc vcc 0 {vdd}
@@ -9,35 +9,39 @@ vsupply vcc vcc_stage 0
 vsupply_sp vcc vcc_sp 0
 Iref vcc vbn 100u
 XMref vbn vbn 0 0 sg13_hv_nmos w=5u l=0.5u
-vcas vcas2 0 {vdd-0.40}
+vcas2 vcas2 0 {vdd-0.40}
+vcasi vcasi 0 {vdd-0.40}
+Rcas vcasi vcas 100
+vctrli vctrli vcasi -0.2
+Rctl vctrli vctrl 100
 
-* differential source through the gain-cell load
-vcm cm 0 {vdd-0.35}
+* differential source at the input followers' level
+vcm cm 0 {vdd-1.2}
 vsp srcp cm dc 0 ac 0.5 sin(0 0 2g)
 vsn cm srcn dc 0 ac 0.5 sin(0 0 2g)
-Rsp srcp midp 50
-Rsn srcn midn 50
+Rsp srcp bufp 25
+Rsn srcn bufn 25
 
 * stage into the next stage's load
-xdut vcc_stage 0 midp midn outp outn vcas2 vbn faiga_output_stage
+xdut vcc_stage 0 bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
 XRlp vcc_stage outp 0 rppd w=10u l=1.65u
 XRln vcc_stage outn 0 rppd w=10u l=1.65u
 XClp outp 0 cap_cmim w=5.12u l=5.12u
 XCln outn 0 cap_cmim w=5.12u l=5.12u
 
 * second copy between 50 ohm ports for sdd22
-vp1 sp_midp 0 dc {vdd-0.35} ac 0 portnum 1 z0 50
-vp2 sp_midn 0 dc {vdd-0.35} ac 0 portnum 2 z0 50
+vp1 sp_bufp 0 dc {vdd-1.2} ac 0 portnum 1 z0 50
+vp2 sp_bufn 0 dc {vdd-1.2} ac 0 portnum 2 z0 50
 vp3 sp_outp 0 dc {vdd} ac 0 portnum 3 z0 50
 vp4 sp_outn 0 dc {vdd} ac 0 portnum 4 z0 50
-xsp vcc_sp 0 sp_midp sp_midn sp_outp sp_outn vcas2 vbn faiga_output_stage
+xsp vcc_sp 0 sp_bufp sp_bufn sp_outp sp_outn vcas vctrl vcas2 vbn faiga_core
 
 .control
 set num_threads=1
 
 * operating point
 op
-let vmid = v(midp)
+let vmid = v(xdut.midp)
 let vbase = v(xdut.basep)
 let vef = v(xdut.efp)
 let vcas_emitter = v(xdut.casp)
@@ -95,7 +99,7 @@ alter vp4 dc = $port_mid
 
 * gain, bandwidth, group delay
 ac dec 50 10meg 100g
-let h = (v(outp)-v(outn))/(v(midp)-v(midn))
+let h = (v(outp)-v(outn))/(v(xdut.midp)-v(xdut.midn))
 let gdb = db(h)
 let gd = -deriv(cph(h))/(2*pi)
 let gsrc = db((v(outp)-v(outn))/(v(srcp)-v(srcn)))
@@ -239,10 +243,10 @@ echo "vce_max_full_v = $&vce_max_full_v"
 alter @vsp[sin] = [ 0 1m 2e6 ]
 alter @vsn[sin] = [ 0 1m 2e6 ]
 tran 1n 2u
-linearize v(outp) v(outn) v(midp) v(midn)
+linearize v(outp) v(outn) v(xdut.midp) v(xdut.midn)
 let t = time[1000,1999]
 let vo = v(outp)-v(outn)
-let vi = v(midp)-v(midn)
+let vi = v(xdut.midp)-v(xdut.midn)
 let co = 2*mean(vo[1000,1999]*cos(2*pi*2e6*t))
 let so = 2*mean(vo[1000,1999]*sin(2*pi*2e6*t))
 let ci = 2*mean(vi[1000,1999]*cos(2*pi*2e6*t))

@@ -1,0 +1,103 @@
+.subckt faiga_core vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn
+
+* pair
+XQ1a emn bufp degp gnd npn13G2 Nx=10    ; 3.5 mA per device, two per side for noise
+XQ1b emn bufp degp gnd npn13G2 Nx=10
+XQ2a emp bufn degn gnd npn13G2 Nx=10
+XQ2b emp bufn degn gnd npn13G2 Nx=10
+
+* degeneration
+XREp degp tail gnd rppd w=14u l=0.75u    ; 19 ohm with end resistance, noise against linearity
+XREn degn tail gnd rppd w=14u l=0.75u
+XCEp degp tail cap_cmim w=12.5u l=12.5u    ; 235 fF, zero near 36 GHz
+XCEn degn tail cap_cmim w=12.5u l=12.5u
+
+* tail sink
+XMt tail vbn gnd gnd sg13_hv_nmos w=740u l=0.5u ng=74    ; 14 mA at 1.1 V vds
+
+* cascodes
+XQ3a midn vcas emn gnd npn13G2 Nx=5    ; 7 mA at full gain, two instances for matching
+XQ3b midn vcas emn gnd npn13G2 Nx=5
+XQ4a midp vcas emp gnd npn13G2 Nx=5
+XQ4b midp vcas emp gnd npn13G2 Nx=5
+
+* loads
+XRLp vcc midp gnd rppd w=10u l=1.66u    ; 50 ohm with end resistance
+XRLn vcc midn gnd rppd w=10u l=1.66u
+
+* steering devices
+XQ5a stn vctrl emn gnd npn13G2 Nx=5    ; three times the cascode area in six instances
+XQ5b stn vctrl emn gnd npn13G2 Nx=5
+XQ5c stn vctrl emn gnd npn13G2 Nx=5
+XQ5d stn vctrl emn gnd npn13G2 Nx=5
+XQ5e stn vctrl emn gnd npn13G2 Nx=5
+XQ5f stn vctrl emn gnd npn13G2 Nx=5
+XQ6a stp vctrl emp gnd npn13G2 Nx=5
+XQ6b stp vctrl emp gnd npn13G2 Nx=5
+XQ6c stp vctrl emp gnd npn13G2 Nx=5
+XQ6d stp vctrl emp gnd npn13G2 Nx=5
+XQ6e stp vctrl emp gnd npn13G2 Nx=5
+XQ6f stp vctrl emp gnd npn13G2 Nx=5
+
+* steering collector resistors
+* The signal drop across these cancels most of the steering devices' self-heating,
+* which otherwise lifts the gain below 30 MHz by up to 0.9 dB at deep attenuation.
+* The soft saturation they cause at current peaks also offsets the pair's compression
+* at the bottom codes. Bottom-code THD collapses above about 90 ohm, so keep the value.
+XRSn vcc stn gnd rppd w=10u l=2.62u    ; 75 ohm
+XRSp vcc stp gnd rppd w=10u l=2.62u
+
+* common-mode compensation
+* Each output has its own replica pair and sink. A shared emitter node lets the output
+* swing steer current between the copies through their self-heating.
+XQ7p vcc vcas compp gnd npn13G2 Nx=4    ; 1:2.25 tracks the main 1:3 at this density
+XQ8p midp vctrl compp gnd npn13G2 Nx=9    ; under 15 fF on the output
+XMcp compp vbn gnd gnd sg13_hv_nmos w=340u l=0.5u ng=34    ; 7 mA at 2 V vds
+XQ7n vcc vcas compn gnd npn13G2 Nx=4
+XQ8n midn vctrl compn gnd npn13G2 Nx=9
+XMcn compn vbn gnd gnd sg13_hv_nmos w=340u l=0.5u ng=34
+
+* follower base resistors
+XRbsp midp basep gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pair capacitance
+XRbsn midn basen gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pair capacitance
+
+* followers
+XQefp efcol basep efp gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
+XQefn efcol basen efn gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
+XRefc vcc efcol gnd rppd w=24u l=0.65u ; 10 ohm, takes 0.1 V off the follower vce at full input swing
+
+* follower sinks
+XRsfp efp sinkp gnd rppd w=6u l=3.2u ; 150 ohm hides the sink drain capacitance
+XRsfn efn sinkn gnd rppd w=6u l=3.2u ; 150 ohm hides the sink drain capacitance
+XMefp sinkp vbn gnd gnd sg13_hv_nmos w=240u l=0.5u ng=24 ; 4.7 mA measured
+XMefn sinkn vbn gnd gnd sg13_hv_nmos w=240u l=0.5u ng=24 ; 4.7 mA measured
+
+* pair, positive input
+XQp1 casn efp emitp gnd npn13G2 Nx=10 ; four devices per side spread the heat
+XQp2 casn efp emitp gnd npn13G2 Nx=10
+XQp3 casn efp emitp gnd npn13G2 Nx=10
+XQp4 casn efp emitp gnd npn13G2 Nx=10
+
+* pair, negative input
+XQn1 casp efn emitn gnd npn13G2 Nx=10
+XQn2 casp efn emitn gnd npn13G2 Nx=10
+XQn3 casp efn emitn gnd npn13G2 Nx=10
+XQn4 casp efn emitn gnd npn13G2 Nx=10
+
+* degeneration
+XRe emitp emitn gnd rppd w=60u l=0.56u ; 3.6 ohm, 1.8 ohm per side
+XCe emitp emitn cap_cmim w=34.6u l=34.6u ; 1.8 pF, zero near 25 GHz against the output pole
+
+* tail sinks
+XMtp emitp vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=32 ; 6 mA
+XMtn emitn vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=32 ; 6 mA
+
+* cascode
+XQcasp outp vcas2 casp gnd npn13G2 Nx=8 ; 6 mA, smaller than the pair for less output capacitance
+XQcasn outn vcas2 casn gnd npn13G2 Nx=8 ; 6 mA, smaller than the pair for less output capacitance
+
+* back-termination
+XRbtp vcc outp gnd rppd w=2u l=7.4u ; 1 kohm keeps sdd22 below 1
+XRbtn vcc outn gnd rppd w=2u l=7.4u ; 1 kohm keeps sdd22 below 1
+
+.ends faiga_core
