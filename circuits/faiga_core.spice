@@ -7,10 +7,14 @@ XQ2a emp bufn degn gnd npn13G2 Nx=10
 XQ2b emp bufn degn gnd npn13G2 Nx=10
 
 * degeneration
-XREp degp tail gnd rppd w=14u l=0.75u    ; 19 ohm with end resistance, noise against linearity
-XREn degn tail gnd rppd w=14u l=0.75u
-XCEp degp tail cap_cmim w=12.5u l=12.5u    ; 235 fF, zero near 36 GHz
-XCEn degn tail cap_cmim w=12.5u l=12.5u
+XREp1 degp tail gnd rppd w=7u l=0.75u    ; 19 ohm a side with end resistance, noise against linearity
+XREp2 degp tail gnd rppd w=7u l=0.75u    ; one segment under each pair device
+XREn1 degn tail gnd rppd w=7u l=0.75u
+XREn2 degn tail gnd rppd w=7u l=0.75u
+XCEp1 degp tail cap_cmim w=8.85u l=8.85u    ; 235 fF a side, zero near 36 GHz
+XCEp2 degp tail cap_cmim w=8.85u l=8.85u    ; one half under each pair device
+XCEn1 degn tail cap_cmim w=8.85u l=8.85u
+XCEn2 degn tail cap_cmim w=8.85u l=8.85u
 
 * tail sink
 XMt tail vbn gnd gnd sg13_hv_nmos w=740u l=0.5u ng=74    ; 14 mA at 1.1 V vds
@@ -22,8 +26,10 @@ XQ4a midp vcas emp gnd npn13G2 Nx=5
 XQ4b midp vcas emp gnd npn13G2 Nx=5
 
 * loads
-XRLp vcc midp gnd rppd w=10u l=1.66u    ; 50 ohm with end resistance
-XRLn vcc midn gnd rppd w=10u l=1.66u
+XRLp1 vcc midp gnd rppd w=5u l=1.66u    ; 50 ohm a side with end resistance
+XRLp2 vcc midp gnd rppd w=5u l=1.66u    ; halves interdigitated with the other side
+XRLn1 vcc midn gnd rppd w=5u l=1.66u
+XRLn2 vcc midn gnd rppd w=5u l=1.66u
 
 * steering devices
 XQ5a stn vctrl emn gnd npn13G2 Nx=5    ; three times the cascode area in six instances
@@ -44,8 +50,10 @@ XQ6f stp vctrl emp gnd npn13G2 Nx=5
 * which otherwise lifts the gain below 30 MHz by up to 0.9 dB at deep attenuation.
 * The soft saturation they cause at current peaks also offsets the pair's compression
 * at the bottom codes. Bottom-code THD collapses above about 90 ohm, so keep the value.
-XRSn vcc stn gnd rppd w=10u l=2.62u    ; 75 ohm
-XRSp vcc stp gnd rppd w=10u l=2.62u
+XRSn1 vcc stn gnd rppd w=5u l=2.62u    ; 75 ohm a side, halves interdigitated
+XRSn2 vcc stn gnd rppd w=5u l=2.62u
+XRSp1 vcc stp gnd rppd w=5u l=2.62u
+XRSp2 vcc stp gnd rppd w=5u l=2.62u
 
 * common-mode compensation
 * Each output has its own replica pair and sink. A shared emitter node lets the output
@@ -85,12 +93,15 @@ XQn3 casp efn emitn gnd npn13G2 Nx=10
 XQn4 casp efn emitn gnd npn13G2 Nx=10
 
 * degeneration
-XRe emitp emitn gnd rppd w=60u l=0.56u ; 3.6 ohm, 1.8 ohm per side
+XRe1 emitp emitn gnd rppd w=24u l=1.06u ; 3.6 ohm in four segments, 1.8 ohm per side
+XRe2 emitp emitn gnd rppd w=24u l=1.06u ; one segment under each pair of opposite devices
+XRe3 emitp emitn gnd rppd w=24u l=1.06u
+XRe4 emitp emitn gnd rppd w=24u l=1.06u
 XCe emitp emitn cap_cmim w=34.6u l=34.6u ; 1.8 pF, zero near 25 GHz against the output pole
 
 * tail sinks
-XMtp emitp vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=32 ; 6 mA
-XMtn emitn vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=32 ; 6 mA
+XMtp emitp vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=35 ; 6 mA
+XMtn emitn vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=35 ; 6 mA
 
 * cascode
 XQcasp outp vcas2 casp gnd npn13G2 Nx=8 ; 6 mA, smaller than the pair for less output capacitance

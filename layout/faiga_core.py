@@ -1,0 +1,369 @@
+import os
+import sys
+
+import klayout.db as db
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut above each metal: name, size, pitch, enclosure in the metal below, enclosure in the metal above
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.48, 0.05, 0.05),
+    "Metal2": ("Via2", 0.19, 0.48, 0.05, 0.05),
+    "Metal3": ("Via3", 0.19, 0.48, 0.05, 0.05),
+    "Metal4": ("Via4", 0.19, 0.48, 0.05, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
+}
+LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("faiga_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def cuts(layer, x1, y1, x2, y2, size, pitch):
+    columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
+    if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
+        raise ValueError(f"no {layer} fits in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+    left = round((x1 + x2 - (columns - 1) * pitch - size) / 2 / 0.005) * 0.005
+    bottom = round((y1 + y2 - (rows - 1) * pitch - size) / 2 / 0.005) * 0.005
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(layer, round(x, 3), round(y, 3), round(x + size, 3), round(y + size, 3))
+
+
+def stack(x1, y1, x2, y2, lower, upper):
+    """Metal on every level from lower to upper over the box, joined by cut arrays."""
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    for metal in levels:
+        box(metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        cut, size, pitch, below, above = CUTS[metal]
+        margin = max(below, above)
+        cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, pitch)
+
+
+def label(metal, text, x, y):
+    top.shapes(layout.layer(*LABEL_LAYER[metal])).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def place(kind, name, x, y, **params):
+    """A kit PCell, its instance named after the schematic device it draws."""
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    instance.set_property("name", name)
+    return cell
+
+
+class Hbt:
+    """npn13G2 placed by its first emitter; c and b are Metal1 strips, e the Metal2 strip."""
+
+    def __init__(self, nx, x, y, name):
+        place("npn13G2", name, x, y, Nx=nx)
+        span = 1.85 * (nx - 1)
+        self.nx, self.x, self.y = nx, x, y
+        self.left, self.right = x - 3.35, x + span + 3.35
+        self.bottom, self.top = y - 3.33, y + 3.78
+        self.middle = x + span / 2
+        self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46)
+        self.b = (x - 0.975, y - 1.26, x + span + 0.975, y - 1.02)
+        self.e = (x - 0.925, y - 0.785, x + span + 0.925, y + 0.77)
+
+
+def hbt_row(nx, x, y, names, gap=0.6):
+    width = 1.85 * (nx - 1) + 6.7
+    return [Hbt(nx, x + 3.35 + i * (width + gap), y, name) for i, name in enumerate(names)]
+
+
+class Resistor:
+    """rppd with its body from (x, y) to (x + w, y + l); bars are the Metal1 heads."""
+
+    def __init__(self, w, l, x, y, name):
+        place("rppd", name, x, y, w=f"{w}u", l=f"{l}u")
+        self.x, self.y, self.w, self.l = x, y, w, l
+        self.low = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
+        self.high = (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+        self.bottom, self.top = y - 0.61, y + l + 0.61
+
+
+class Sink:
+    """sg13_hv_nmos sink of ng fingers with sources (even strips) strapped low and drains (odd strips)
+    strapped high on Metal2, and the gates joined by a contacted poly bar below the fingers."""
+
+    def __init__(self, finger, count, x, y, name, l=0.5):
+        place("nmosHV", name, x, y, w=f"{round(finger * count, 3)}u", l=f"{l}u", ng=count)
+        pitch = l + 0.38
+        right = x + pitch * count + 0.3
+        self.x1, self.x2, self.y1, self.y2 = x, right, y, y + finger
+        for strip in range(count + 1):
+            centre = x + 0.15 + pitch * strip
+            box("Metal1", centre - 0.15, y, centre + 0.15, y + finger)
+            low, high = (y + 0.3, y + finger / 2 - 0.3) if strip % 2 == 0 else (y + finger / 2 + 0.3, y + finger - 0.3)
+            cuts("Via1", centre - 0.095, low + 0.05, centre + 0.095, high - 0.05, 0.19, 0.48)
+        self.source = (x, y + 0.3, right, y + finger / 2 - 0.3)
+        self.drain = (x, y + finger / 2 + 0.3, right, y + finger - 0.3)
+        box("Metal2", *self.source)
+        box("Metal2", *self.drain)
+
+        # gate bar
+        gate_left, gate_right = x + 0.34, x + 0.34 + pitch * (count - 1) + l
+        box("GatPoly", gate_left, y - 0.68, gate_right, y - 0.18)
+        cuts("Cont", gate_left + 0.07, y - 0.61, gate_right - 0.07, y - 0.25, 0.16, 0.36)
+        box("Metal1", gate_left, y - 0.53, gate_right, y - 0.33)
+        box("ThickGateOx", x - 0.27, y - 1.0, right + 0.27, y + finger + 0.52)
+        box("Metal1", gate_left, y - 0.9, gate_left + 1.5, y - 0.33)
+        self.gate = (gate_left, y - 0.9, gate_left + 1.5, y - 0.33)
+
+    def to_tap(self, tap_top, spacing=6.0):
+        """Sources down to the tap strip below on Metal2 straps over the gate bar."""
+        x = self.x1 + 2.5
+        while x + 1.5 < self.x2:
+            box("Metal2", x, tap_top - 0.9, x + 1.5, self.source[3])
+            stack(x, tap_top - 0.9, x + 1.5, tap_top, "Metal1", "Metal2")
+            x += spacing
+
+
+def tap(x1, y1, x2, y2):
+    """ptap1 strip tied to gnd; its Metal1 covers the box."""
+    place("ptap1", "tap", x1, y1, w=f"{round(x2 - x1, 3)}u", l=f"{round(y2 - y1, 3)}u")
+    box("Metal1", x1 + 0.23, y1 + 0.03, x2 - 0.23, y2 - 0.03)
+
+
+def join(devices, pin):
+    """Bridges one pin strip across the gaps of a row of devices."""
+    metal = "Metal2" if pin == "e" else "Metal1"
+    for first, second in zip(devices, devices[1:]):
+        a, b = getattr(first, pin), getattr(second, pin)
+        box(metal, a[2] - 0.1, a[1], b[0] + 0.1, a[3])
+
+
+def collector_up(device, top_y, half=2.0):
+    """Metal1 tab from the collector strip up to a via stack onto Metal3 ending at top_y."""
+    box("Metal1", device.middle - half, device.c[1], device.middle + half, top_y)
+    stack(device.middle - half, top_y - 1.4, device.middle + half, top_y, "Metal1", "Metal3")
+    return device.middle
+
+
+def base_up(device, side, top_y):
+    """Base strip carried past the device end and up a Metal1 line to a stack onto Metal3."""
+    x = device.b[0] - 1.9 if side == "left" else device.b[2] + 0.6
+    box("Metal1", min(x, device.b[0]), device.b[1], max(x + 0.5, device.b[2]), device.b[3])
+    box("Metal1", x, device.b[1], x + 0.5, top_y)
+    stack(x, top_y - 1.4, x + 0.5, top_y, "Metal1", "Metal3")
+    return x + 0.25
+
+
+def drop(x, y, level, half=0.3):
+    """Riser from a pin's Metal3 at y to a Metal4 track: Metal3 from below, Metal5 from above,
+    so that risers from both sides of a channel never meet."""
+    if y < level:
+        box("Metal3", x - half, y, x + half, level)
+        stack(x - half, level - 0.3, x + half, level + 0.3, "Metal3", "Metal4")
+    else:
+        stack(x - half, y - 0.7, x + half, y, "Metal3", "Metal5")
+        box("Metal5", x - half, level, x + half, y)
+        stack(x - half, level - 0.3, x + half, level + 0.3, "Metal4", "Metal5")
+
+def end_lines(device, end, top_y):
+    """Collector (inner line, Metal2) and base (outer line, Metal1) of a row-end device, carried up to top_y."""
+    sign = -1 if end == "left" else 1
+    edge = device.b[0] if end == "left" else device.b[2]
+    c_line = sorted((edge + sign * 0.7, edge + sign * 1.2))
+    b_line = sorted((edge + sign * 2.0, edge + sign * 2.5))
+    c_from = device.c[0] if end == "left" else device.c[2]
+    box("Metal1", c_from, device.c[1], c_line[0] if end == "left" else c_line[1], device.c[3])
+    box("Metal1", edge, device.b[1], b_line[0] if end == "left" else b_line[1], device.b[3])
+    stack(c_line[0], device.c[1], c_line[1], device.c[3], "Metal1", "Metal2")
+    box("Metal2", c_line[0], device.c[1], c_line[1], top_y)
+    box("Metal1", b_line[0], device.b[1], b_line[1], top_y)
+    return sum(c_line) / 2, sum(b_line) / 2
+
+def gain_pair(y):
+    """Pair as one common-centroid ABBA row; each device has its own RE and CE segment to the tail."""
+    row = hbt_row(10, -47.6, y, ["XQ1a", "XQ2a", "XQ2b", "XQ1b"])
+    tail_low, tail_high = y - 14.53, y - 12.64
+    for number, (device, side) in enumerate(zip(row, "pnnp")):
+        centre = device.middle
+        suffix = f"{side}{1 + number // 2}"
+        segment = Resistor(7, 0.75, centre - 3.5, y - 12.51, f"XRE{suffix}")
+
+        # emitter strap onto the segment head, and the tail head onto the tail strap
+        box("Metal2", centre - 3, segment.high[1], centre + 3, device.e[1] + 0.3)
+        stack(centre - 3.4, segment.high[1], centre + 3.4, segment.high[3] + 1.2, "Metal1", "Metal2")
+        stack(centre - 3.4, tail_low + 0.2, centre + 3.4, segment.low[3], "Metal1", "Metal2")
+
+        # emitter up to the ce top plate through topmetal2, and across to the other device of its side
+        stack(centre - 2, y - 10.98, centre + 2, y - 6.98, "Metal2", "TopMetal2")
+        link = "Metal3" if side == "p" else "Metal4"
+        box(link, centre - 2, y - 7.5, centre + 2, y - 5.93)
+        cap_top = tail_low - 1.3
+        place("cmim", f"XCE{suffix}", centre - 4.425, cap_top - 8.85, w="8.85u", l="8.85u")
+        box("TopMetal2", centre - 2, cap_top - 3, centre + 2, y - 6.98)
+        box("TopMetal2", centre - 3, cap_top - 7.5, centre + 3, cap_top - 1.5)
+        cuts("TopVia2", centre - 2.5, cap_top - 7, centre + 2.5, cap_top - 2, 0.9, 1.96)
+
+        # bottom plate to the tail strap
+        stack(centre + 4.6, tail_low, centre + 7.2, tail_high, "Metal2", "Metal5")
+        box("Metal5", centre + 4, cap_top - 0.65, centre + 7.2, tail_high)
+    for side, metal in (("p", "Metal3"), ("n", "Metal4")):
+        ends = [device.middle for device, s in zip(row, "pnnp") if s == side]
+        box(metal, min(ends) - 2, y - 6.33, max(ends) + 2, y - 5.93)
+    box("Metal2", row[0].left, tail_low, row[-1].right, tail_high)
+
+    # tail sink in two halves, sources to a tap strip below
+    sink_y = tail_low - 22.5
+    gates = []
+    tap(-41.0, sink_y - 3.0, 41.0, sink_y - 2.0)
+    for x, drop_x in ((-41.0, -24.0), (8.14, 24.0)):
+        sink = Sink(10, 37, x, sink_y, "XMt")
+        sink.to_tap(sink_y - 2.0)
+        box("Metal2", drop_x - 2, sink.drain[1], drop_x + 2, tail_low)
+        stack(*sink.gate, "Metal1", "Metal3")
+        gates.append(sink.gate)
+
+    # collectors and bases up to the channel tracks
+    tracks = {"emp": y + 8.5, "emn": y + 10.5, "bufn": y + 12.3, "bufp": y + 13.7}
+    for device, side, base_side in zip(row, "pnnp", ("left", "right", "left", "right")):
+        collector = "emp" if side == "n" else "emn"
+        base = "bufn" if side == "n" else "bufp"
+        drop(collector_up(device, y + 6), y + 6, tracks[collector], half=1.0)
+        drop(base_up(device, base_side, y + 6), y + 6, tracks[base])
+    for net, level in tracks.items():
+        half = 0.5 if net.startswith("em") else 0.3
+        box("Metal4", row[0].left, level - half, row[-1].right, level + half)
+    return row, tracks, gates
+
+def steering(side, y, top_y, emitter_track):
+    """Two rows a side, each one cascode beside three steering devices on a shared emitter strip."""
+    x0, order = (-60.2, "sssc") if side == "p" else (2.0, "csss")
+    outer, inner = ("left", "right") if side == "p" else ("right", "left")
+    cascodes = ["XQ4a", "XQ4b"] if side == "p" else ["XQ3a", "XQ3b"]
+    steers = [f"XQ{6 if side == 'p' else 5}{letter}" for letter in "abcdef"]
+    names = [[steers[0], steers[1], steers[2], cascodes[0]], [steers[3], steers[4], steers[5], cascodes[1]]]
+    if side == "n":
+        names = [list(reversed(row)) for row in names]
+    rows = [hbt_row(5, x0, level, row) for level, row in zip((y, y + 8.2), names)]
+    riser = rows[0][1 if side == "p" else 2].middle
+    for row in rows:
+        join(row, "e")
+        steer = [device for device, kind in zip(row, order) if kind == "s"]
+        join(steer, "c")
+        join(steer, "b")
+        steer_lines = end_lines(steer[0] if side == "p" else steer[-1], outer, top_y)
+        cascode_lines = end_lines(row[order.index("c")], inner, top_y)
+        stack(riser - 3, row[0].e[1], riser + 3, row[0].e[3], "Metal2", "Metal3")
+    box("Metal3", riser - 1, emitter_track - 0.5, riser + 1, rows[1][0].e[3])
+    stack(riser - 1, emitter_track - 0.5, riser + 1, emitter_track + 0.5, "Metal3", "Metal4")
+    pins = {}
+    for net, (collector, base) in ((f"st{side}", steer_lines), (f"mid{side}", cascode_lines)):
+        stack(collector - 0.25, top_y - 1, collector + 0.25, top_y, "Metal2", "Metal3")
+        stack(base - 0.25, top_y - 1, base + 0.25, top_y, "Metal1", "Metal3")
+        pins[net] = [(collector, top_y)]
+        pins["vctrl" if net.startswith("st") else "vcas"] = [(base, top_y)]
+    return pins
+
+
+def compensation(side, y, bottom_y):
+    """Replica pair of a side: Q7 (vcas, collector to vcc) and Q8 (vctrl, collector to the output)."""
+    sign = -1 if side == "p" else 1
+    q7 = Hbt(4, -63.75 if side == "p" else 58.2, y, f"XQ7{side}")
+    q8 = Hbt(9, -50.9 if side == "p" else 36.1, y, f"XQ8{side}")
+    join((q7, q8) if side == "p" else (q8, q7), "e")
+    pins = {}
+    for device, net in ((q7, "vcas"), (q8, "vctrl")):
+        x = device.middle
+        box("Metal1", x - 0.4, bottom_y, x + 0.4, device.b[3])
+        stack(x - 0.4, bottom_y, x + 0.4, bottom_y + 1, "Metal1", "Metal3")
+        pins[net] = [(x, bottom_y + 1)]
+
+    # q8 collector from its inner end down to the channel
+    edge = q8.b[2] if side == "p" else q8.b[0]
+    line = sorted((edge - sign * 0.7, edge - sign * 1.2))
+    box("Metal1", q8.c[2] if side == "p" else line[0], q8.c[1], line[1] if side == "p" else q8.c[0], q8.c[3])
+    stack(line[0], q8.c[1], line[1], q8.c[3], "Metal1", "Metal2")
+    box("Metal2", line[0], bottom_y, line[1], q8.c[3])
+    stack(line[0], bottom_y, line[1], bottom_y + 1, "Metal2", "Metal3")
+    pins[f"mid{side}"] = [(sum(line) / 2, bottom_y + 1)]
+
+    # shared emitter up to the sink, q7 collector up to vcc
+    junction = (q7.right + q8.left) / 2 if side == "p" else (q8.right + q7.left) / 2
+    stack(junction - 2, q7.e[1], junction + 2, q7.e[3], "Metal2", "Metal3")
+    pins[f"comp{side}"] = [(junction, q7.e[3])]
+    box("Metal1", q7.middle - 2, q7.c[1], q7.middle + 2, q7.top + 1)
+    pins["vcc"] = [(q7.middle, q7.top + 1)]
+    return pins
+
+
+def loads(y):
+    """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top."""
+    kinds = ["dummy", "stp", "midp", "midn", "stn", "stn", "midn", "midp", "stp", "dummy"]
+    names = ["dummy", "XRSp1", "XRLp1", "XRLn1", "XRSn1", "XRSn2", "XRLn2", "XRLp2", "XRSp2", "dummy"]
+    lengths = {"mid": 1.66, "st": 2.62, "dummy": 2.62}
+    top_bar = y + 2.62 + 0.13
+    pins = {}
+    for index, (kind, name) in enumerate(zip(kinds, names)):
+        x = -29.5 + 6 * index
+        length = lengths["dummy" if kind == "dummy" else kind[:-1]]
+        segment = Resistor(5, length, x, y, name)
+        box("Metal1", x + 0.02, segment.high[1], x + 4.98, top_bar + 0.3)
+        if kind == "dummy":
+            stack(x + 0.5, segment.low[1], x + 4.5, segment.low[3], "Metal1", "Metal2")
+            box("Metal2", x + 0.5, segment.low[1], x + 1.5, top_bar + 1.5)
+        else:
+            stack(x + 0.5, segment.low[1], x + 4.5, segment.low[3], "Metal1", "Metal3")
+            pins.setdefault(kind, []).append((x + 2.5, segment.low[3]))
+        stack(x + 0.5, top_bar, x + 4.5, top_bar + 0.3, "Metal1", "Metal2")
+    box("Metal2", -29.5, top_bar, 29.5, top_bar + 1.5)
+    pins["vcc"] = [(0, top_bar + 1.5)]
+    return pins
+
+
+def channel(pins, tracks, half=0.4):
+    """Each net on its own Metal4 track, reached from every pin by a Metal3 riser."""
+    for net, level in tracks.items():
+        points = pins[net]
+        for x, y in points:
+            drop(x, y, level, half=min(half, 0.5))
+        xs = [x for x, _ in points]
+        box("Metal4", min(xs) - half, level - half, max(xs) + half, level + half)
+
+
+def draw():
+    pair, low_tracks, gates = gain_pair(0)
+    pins = {}
+
+    def gather(found):
+        for net, points in found.items():
+            pins.setdefault(net, []).extend(points)
+
+    for side in "pn":
+        gather(steering(side, 18.5, 34.0, low_tracks["emp" if side == "p" else "emn"]))
+        gather(compensation(side, 50.0, 45.5))
+    gather(loads(47.0))
+    channel(pins, {"vcas": 36.0, "vctrl": 37.6, "stp": 39.2, "stn": 40.8, "midp": 42.4, "midn": 44.0})
+
+
+if __name__ == "__main__":
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/faiga_core.gds"
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    draw()
+    layout.write(output)
