@@ -97,11 +97,14 @@ XRe1 emitp emitn gnd rppd w=24u l=1.06u ; 3.6 ohm in four segments, 1.8 ohm per 
 XRe2 emitp emitn gnd rppd w=24u l=1.06u ; one segment under each pair of opposite devices
 XRe3 emitp emitn gnd rppd w=24u l=1.06u
 XRe4 emitp emitn gnd rppd w=24u l=1.06u
-XCe emitp emitn cap_cmim w=34.6u l=34.6u ; 1.8 pF, zero near 25 GHz against the output pole
+XCe1 emitp emitn cap_cmim w=17.32u l=17.32u ; 1.8 pF in four, zero near 25 GHz against the output pole
+XCe2 emitn emitp cap_cmim w=17.32u l=17.32u ; one quarter over each pair of opposite devices
+XCe3 emitn emitp cap_cmim w=17.32u l=17.32u
+XCe4 emitp emitn cap_cmim w=17.32u l=17.32u
 
 * tail sinks
-XMtp emitp vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=35 ; 6 mA
-XMtn emitn vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=35 ; 6 mA
+XMtp emitp vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=36 ; 6 mA, a quarter under each pair column
+XMtn emitn vbn gnd gnd sg13_hv_nmos w=315u l=0.5u ng=36 ; 6 mA
 
 * cascode
 XQcasp outp vcas2 casp gnd npn13G2 Nx=8 ; 6 mA, smaller than the pair for less output capacitance

@@ -23,7 +23,8 @@ CUTS = {
     "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.42),
     "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
 }
-LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
+               "TopMetal2": (134, 25)}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -175,7 +176,9 @@ def base_up(device, side, top_y):
 def drop(x, y, level, half=0.3):
     """Riser from a pin's Metal3 at y to a Metal4 track: Metal3 from below, Metal5 from above,
     so that risers from both sides of a channel never meet."""
-    if y < level:
+    if abs(y - level) < 1e-6:
+        stack(x - half, level - 0.3, x + half, level + 0.3, "Metal3", "Metal4")
+    elif y < level:
         box("Metal3", x - half, y, x + half, level)
         stack(x - half, level - 0.3, x + half, level + 0.3, "Metal3", "Metal4")
     else:
@@ -237,7 +240,7 @@ def gain_pair(y):
         sink = Sink(10, 37, x, sink_y, "XMt")
         sink.to_tap(sink_y - 2.0)
         box("Metal2", drop_x - 2, sink.drain[1], drop_x + 2, tail_low)
-        stack(*sink.gate, "Metal1", "Metal3")
+        stack(*sink.gate, "Metal1", "Metal4")
         gates.append(sink.gate)
 
     # collectors and bases up to the channel tracks
@@ -307,7 +310,7 @@ def compensation(side, y, bottom_y):
     # shared emitter up to the sink, q7 collector up to vcc
     junction = (q7.right + q8.left) / 2 if side == "p" else (q8.right + q7.left) / 2
     stack(junction - 2, q7.e[1], junction + 2, q7.e[3], "Metal2", "Metal3")
-    pins[f"comp{side}"] = [(junction, q7.e[3])]
+    pins[f"comp{side}"] = [(junction, q7.e[1], q7.e[3])]
     box("Metal1", q7.middle - 2, q7.c[1], q7.middle + 2, q7.top + 1)
     pins["vcc"] = [(q7.middle, q7.top + 1)]
     return pins
@@ -337,6 +340,112 @@ def loads(y):
     return pins
 
 
+def cml_row(y, names, nets, segments, caps):
+    """Four CML devices; each neighbouring pair shares an RE3 segment, a Ce quarter and its own
+    quarter of both tail sinks, so emitter current stays inside the pair's column."""
+    row = hbt_row(10, -47.6, y, names)
+    sink_y = y - 17.3
+    gates = []
+    tap(row[0].left, sink_y - 3.0, row[-1].right, sink_y - 2.0)
+    for column in range(2):
+        left, right = row[2 * column], row[2 * column + 1]
+        top_net, bottom_net = nets[2 * column], nets[2 * column + 1]
+        junction = (left.right + right.left) / 2
+        Resistor(24, 1.06, junction - 12, y - 6.02, segments[column])
+
+        # emitter straps: the left device lands on the upper head, the right one crosses to the lower head
+        box("Metal2", junction - 20, sink_y + 4.675, junction - 3, left.e[1] + 0.3)
+        box("Metal2", junction + 3, sink_y + 4.675, junction + 20, right.e[1] + 0.3)
+        stack(junction - 11.5, y - 4.83, junction - 3, y - 3.75, "Metal1", "Metal2")
+        stack(junction + 3, y - 7.5, junction + 11.5, y - 6.15, "Metal1", "Metal2")
+
+        # tail sink quarters under the heads
+        for x, name in ((junction - 11.3, "XMt" + top_net[-1]), (junction + 3.08, "XMt" + bottom_net[-1])):
+            sink = Sink(8.75, 9, x, sink_y, name)
+            sink.to_tap(sink_y - 2.0)
+            stack(*sink.gate, "Metal1", "Metal4")
+            gates.append(sink.gate)
+
+        # ce quarter over the column, top plate from the left strap, bottom plate from the right one
+        place("cmim", caps[column], junction - 8.66, y - 14.32, w="17.32u", l="17.32u")
+        stack(junction - 19.5, y - 10.5, junction - 10.2, y - 5.0, "Metal2", "TopMetal2")
+        box("TopMetal2", junction - 19.5, y - 12.5, junction + 6, y - 5.0)
+        cuts("TopVia2", junction - 6.5, y - 12, junction + 5.5, y + 1.5, 0.9, 1.96)
+        box("TopMetal2", junction - 7, y - 12.5, junction + 6, y + 2)
+        stack(junction + 4, y - 11, junction + 10, y - 8.5, "Metal2", "Metal5")
+
+    # the two inner straps share a net and are bridged, the outer ones are joined on metal4
+    box("Metal2", row[1].middle, y - 12.6, row[2].middle, y - 11.0)
+    for x in (row[0].middle, row[3].middle):
+        stack(x - 2, y - 12.6, x + 2, y - 12.1, "Metal2", "Metal4")
+    box("Metal4", row[0].middle - 2, y - 12.6, row[3].middle + 2, y - 12.1)
+    return row, gates
+
+
+def followers(y):
+    """Emitter followers with their base resistors below and the shared collector resistor above."""
+    pins = {}
+    for side, x in (("p", -28.65), ("n", 12.0)):
+        device = Hbt(10, x, y, f"XQef{side}")
+        base = Resistor(24, 0.65, device.b[0] if side == "p" else device.b[2] - 24, y - 5.1, f"XRbs{side}")
+        box("Metal1", device.b[0] + 0.5, base.high[1], device.b[2] - 0.5, device.b[3])
+        tap_x = -12 if side == "p" else 12
+        stack(tap_x - 1, base.low[1], tap_x + 1, base.low[3], "Metal1", "Metal3")
+        pins[f"mid{side}"] = [(tap_x, base.low[3])]
+        inner = -14.5 if side == "p" else 11.5
+        box("Metal1", inner, device.c[1], inner + 3, y + 4.8)
+        pins[f"ef{side}"] = device
+    Resistor(24, 0.65, -12, y + 4.93, "XRefc")
+    return pins
+
+
+def cascodes(y):
+    """Output cascodes with the back-termination resistors above them."""
+    devices = {}
+    for side, x in (("p", -21.0), ("n", 8.05)):
+        device = Hbt(8, x, y, f"XQcas{side}")
+        out = f"out{side}"
+        termination = Resistor(2, 7.4, device.middle - 1, device.top + 1.0, f"XRbt{side}")
+        box("Metal1", device.middle - 1.0, device.c[1], device.middle + 1.0, termination.low[3])
+        label("Metal1", out, device.middle, device.c[3] + 0.5)
+        stack(device.middle - 0.98, termination.high[1], device.middle + 0.98, termination.high[3], "Metal1", "Metal2")
+        devices[side] = (device, termination)
+    left, right = devices["p"][0], devices["n"][0]
+    box("Metal1", left.b[2] - 0.1, left.b[1], right.b[0] + 0.1, left.b[3])
+    label("Metal1", "vcas2", 0, left.b[1] + 0.12)
+    return devices
+
+
+def side_sinks(side, comp, resistor):
+    """Replica and follower sinks in a column at the outer edge, with their drain links."""
+    sign = -1 if side == "p" else 1
+    sinks = []
+    for fingers, y, name in ((34, 45.0, f"XMc{side}"), (24, 62.0, f"XMef{side}")):
+        width = 0.88 * fingers + 0.3
+        x = -99.5 if side == "p" else 99.5 - width
+        sink = Sink(10, fingers, x, y, name)
+        tap(-106 if side == "p" else x, y - 3.0, x + width if side == "p" else 106, y - 2.0)
+        sink.to_tap(y - 2.0)
+        stack(*sink.gate, "Metal1", "Metal4")
+        sinks.append(sink)
+    replica, follower = sinks
+
+    # replica emitter over to its sink on metal4
+    x, y1, y2 = comp
+    stack(x - 2, y1, x + 2, y2, "Metal3", "Metal4")
+    drain_x = sign * 82
+    box("Metal4", min(x, drain_x) - 2, 50.4, max(x, drain_x) + 2, 51.4)
+    stack(drain_x - 2, 50.4, drain_x + 2, 51.4, "Metal2", "Metal4")
+
+    # follower sink resistor over to its sink on metal3
+    low = resistor.low
+    stack(low[0] + 0.5, low[1], low[2] - 0.5, low[3], "Metal1", "Metal3")
+    box("Metal3", min(low[0], drain_x) - 1, low[1] - 0.1, max(low[2], drain_x) + 1, low[3] + 0.1)
+    box("Metal3", drain_x - 1, low[1] - 0.1, drain_x + 1, follower.drain[3])
+    stack(drain_x - 1, follower.drain[3] - 1.2, drain_x + 1, follower.drain[3], "Metal2", "Metal3")
+    return [sink.gate for sink in sinks]
+
+
 def channel(pins, tracks, half=0.4):
     """Each net on its own Metal4 track, reached from every pin by a Metal3 riser."""
     for net, level in tracks.items():
@@ -348,18 +457,103 @@ def channel(pins, tracks, half=0.4):
 
 
 def draw():
-    pair, low_tracks, gates = gain_pair(0)
     pins = {}
 
     def gather(found):
         for net, points in found.items():
             pins.setdefault(net, []).extend(points)
 
+    # gain cell
+    pair, low_tracks, gates = gain_pair(0)
     for side in "pn":
         gather(steering(side, 18.5, 34.0, low_tracks["emp" if side == "p" else "emn"]))
         gather(compensation(side, 50.0, 45.5))
     gather(loads(47.0))
+    followers_at = 64.0
+    found = followers(followers_at)
+    gather({net: found[net] for net in ("midp", "midn")})
     channel(pins, {"vcas": 36.0, "vctrl": 37.6, "stp": 39.2, "stn": 40.8, "midp": 42.4, "midn": 44.0})
+
+    # follower emitters out to the side risers and the sink resistors, sinks in the side columns
+    risers = {"efp": -49.5, "efn": 49.5, "casp": -51.5, "casn": 51.5}
+    for side, sign in (("p", -1), ("n", 1)):
+        device = found[f"ef{side}"]
+        outer = device.e[0] if side == "p" else device.e[2]
+        box("Metal2", outer, device.e[1], sign * 57.5, device.e[3])
+        x = risers[f"ef{side}"]
+        stack(x - 0.5, device.e[1], x + 0.5, device.e[3], "Metal2", "Metal3")
+        resistor = Resistor(6, 3.2, -58 if side == "p" else 52, followers_at - 3.63, f"XRsf{side}")
+        stack(resistor.high[0] + 0.5, resistor.high[1], resistor.high[2] - 0.5, resistor.high[3], "Metal1", "Metal2")
+        gates += side_sinks(side, pins[f"comp{side}"][0], resistor)
+
+    # output pair, two rows with their channels
+    below = {net: [(x, followers_at + 0.77)] if net.startswith("ef") else [] for net, x in risers.items()}
+    rows = (("XQp1", "XQn1", "XQn2", "XQp2"), ("XQn3", "XQp3", "XQp4", "XQn4"))
+    bands = []
+    for number, (y, names) in enumerate(zip((93.0, 128.0), rows)):
+        nets = ["emitp" if name.startswith("XQp") else "emitn" for name in names]
+        segments = [f"XRe{2 * number + 1}", f"XRe{2 * number + 2}"]
+        caps = [f"XCe{2 * number + 1}", f"XCe{2 * number + 2}"]
+        row, row_gates = cml_row(y, names, nets, segments, caps)
+        gates += row_gates
+        row_pins = {net: list(points) for net, points in below.items()}
+        for device, name, base_side in zip(row, names, ("left", "right", "left", "right")):
+            positive = name.startswith("XQp")
+            row_pins["casn" if positive else "casp"].append((collector_up(device, y + 6), y + 6))
+            row_pins["efp" if positive else "efn"].append((base_up(device, base_side, y + 6), y + 6))
+        tracks = {"casp": y + 8.5, "casn": y + 10.5, "efn": y + 12.3, "efp": y + 13.7}
+        if number == 0:
+            for net in ("casp", "casn"):
+                row_pins[net].append((risers[net], tracks[net]))
+        if number == 1:
+            for side, (device, _) in cascodes(148.0).items():
+                stack(device.middle - 2, device.e[1], device.middle + 2, device.e[3], "Metal2", "Metal3")
+                row_pins[f"cas{side}"].append((device.middle, device.e[1]))
+        channel(row_pins, tracks)
+        below = {net: [(x, tracks[net])] for net, x in risers.items()}
+        bands.append(y)
+
+    # emitter nets of the two rows joined on metal5 beside the axis
+    lower, upper = bands
+    stack(-3.25, lower - 11.7, -1.75, lower - 11.0, "Metal2", "Metal5")
+    box("Metal5", -3.25, lower - 11.7, -1.75, upper - 12.1)
+    stack(-3.25, upper - 12.6, -1.75, upper - 12.1, "Metal4", "Metal5")
+    stack(1.75, lower - 12.6, 3.25, lower - 12.1, "Metal4", "Metal5")
+    box("Metal5", 1.75, lower - 12.6, 3.25, upper - 11.0)
+    stack(1.75, upper - 11.7, 3.25, upper - 11.0, "Metal2", "Metal5")
+
+    # sink gates to the vbn rails on metal4, taps to the gnd rails on metal3
+    for x1, y1, x2, y2 in gates:
+        box("Metal4", -103 if x1 < 0 or y1 < 0 else x1, y1, x2 if x1 < 0 else 103, y2)
+    for x in (-103, 101.5):
+        box("Metal4", x, -38.5, x + 1.5, 112)
+    label("Metal4", "vbn", -102.25, 0)
+    for y in (-40.03, lower - 20.3, upper - 20.3):
+        box("Metal1", -106, y, 106, y + 1)
+    for y in (-40.03, lower - 20.3, upper - 20.3, 42.0, 59.0):
+        for x in (-106, 104):
+            stack(x, y, x + 2, y + 1, "Metal1", "Metal3")
+    for x in (-106, 104):
+        box("Metal3", x, -40.03, x + 2, upper - 19.3)
+    label("Metal1", "gnd", -105, -39.5)
+
+    # vcc on topmetal2: a rail on the axis, a bar across the replica collectors and one over the terminations
+    box("TopMetal2", -2, 49.75, 2, 163.5)
+    stack(-2, 49.75, 2, 51.75, "Metal2", "TopMetal2")
+    stack(-2, 69.71, 2, 71.71, "Metal1", "TopMetal2")
+    for q7x in (-60.975, 60.975):
+        stack(q7x - 2, 53.28, q7x + 2, 57.28, "Metal1", "TopMetal2")
+    box("TopMetal2", -62.975, 53.28, 62.975, 57.28)
+    for x in (-14.525, 14.525):
+        stack(x - 1, 160.31, x + 1, 162.31, "Metal2", "TopMetal2")
+    box("TopMetal2", -15.525, 160.31, 15.525, 163.5)
+    label("Metal2", "vcc", 0, 50.5)
+
+    # ports on the channel tracks
+    for net, (x, y) in {"bufp": (-47, low_tracks["bufp"]), "bufn": (-47, low_tracks["bufn"]),
+                        "vcas": (-40, 36.0), "vctrl": (-40, 37.6)}.items():
+        label("Metal4", net, x, y)
+    return pins, gates
 
 
 if __name__ == "__main__":
