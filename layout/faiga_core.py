@@ -23,6 +23,7 @@ CUTS = {
     "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.42),
     "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
 }
+STEERING_RISER = 38.45
 LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
                "TopMetal2": (134, 25)}
 
@@ -243,16 +244,19 @@ def gain_pair(y):
         stack(*sink.gate, "Metal1", "Metal4")
         gates.append(sink.gate)
 
-    # collectors and bases up to the channel tracks
+    # collectors and bases up to the channel tracks; the emitter tracks run on to the steering risers
     tracks = {"emp": y + 8.5, "emn": y + 10.5, "bufn": y + 12.3, "bufp": y + 13.7}
+    pins = {"emp": [], "emn": [], "bufn": [], "bufp": [(row[0].left, tracks["bufp"]), (row[-1].right, tracks["bufp"])]}
     for device, side, base_side in zip(row, "pnnp", ("left", "right", "left", "right")):
-        collector = "emp" if side == "n" else "emn"
-        base = "bufn" if side == "n" else "bufp"
-        drop(collector_up(device, y + 6), y + 6, tracks[collector], half=1.0)
-        drop(base_up(device, base_side, y + 6), y + 6, tracks[base])
+        pins["emp" if side == "n" else "emn"].append((collector_up(device, y + 6), y + 6))
+        pins["bufn" if side == "n" else "bufp"].append((base_up(device, base_side, y + 6), y + 6))
+    channel(pins, {net: level for net, level in tracks.items() if net.startswith("buf")}, half=0.25)
     for net, level in tracks.items():
-        half = 0.5 if net.startswith("em") else 0.3
-        box("Metal4", row[0].left, level - half, row[-1].right, level + half)
+        if net.startswith("em"):
+            for x, pin_y in pins[net]:
+                drop(x, pin_y, level, half=1.0)
+            xs = [x for x, _ in pins[net]] + [STEERING_RISER * (-1 if net == "emp" else 1)]
+            box("Metal4", min(xs) - 1, level - 0.5, max(xs) + 1, level + 0.5)
     return row, tracks, gates
 
 def steering(side, y, top_y, emitter_track):
@@ -265,7 +269,8 @@ def steering(side, y, top_y, emitter_track):
     if side == "n":
         names = [list(reversed(row)) for row in names]
     rows = [hbt_row(5, x0, level, row) for level, row in zip((y, y + 8.2), names)]
-    riser = rows[0][1 if side == "p" else 2].middle
+    riser = STEERING_RISER * (-1 if side == "p" else 1)
+    assert abs(riser - rows[0][1 if side == "p" else 2].middle) < 1e-6
     for row in rows:
         join(row, "e")
         steer = [device for device, kind in zip(row, order) if kind == "s"]
@@ -318,8 +323,8 @@ def compensation(side, y, bottom_y):
 
 def loads(y):
     """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top."""
-    kinds = ["dummy", "stp", "midp", "midn", "stn", "stn", "midn", "midp", "stp", "dummy"]
-    names = ["dummy", "XRSp1", "XRLp1", "XRLn1", "XRSn1", "XRSn2", "XRLn2", "XRLp2", "XRSp2", "dummy"]
+    kinds = ["dummy", "stp", "stn", "midp", "midn", "midn", "midp", "stn", "stp", "dummy"]
+    names = ["dummy", "XRSp1", "XRSn1", "XRLp1", "XRLn1", "XRLn2", "XRLp2", "XRSn2", "XRSp2", "dummy"]
     lengths = {"mid": 1.66, "st": 2.62, "dummy": 2.62}
     top_bar = y + 2.62 + 0.13
     pins = {}
@@ -472,7 +477,7 @@ def draw():
     followers_at = 64.0
     found = followers(followers_at)
     gather({net: found[net] for net in ("midp", "midn")})
-    channel(pins, {"vcas": 36.0, "vctrl": 37.6, "stp": 39.2, "stn": 40.8, "midp": 42.4, "midn": 44.0})
+    channel(pins, {"vcas": 36.0, "stp": 37.6, "stn": 39.2, "midp": 40.8, "vctrl": 42.4, "midn": 44.0}, half=0.25)
 
     # follower emitters out to the side risers and the sink resistors, sinks in the side columns
     risers = {"efp": -49.5, "efn": 49.5, "casp": -51.5, "casn": 51.5}
@@ -501,7 +506,7 @@ def draw():
             positive = name.startswith("XQp")
             row_pins["casn" if positive else "casp"].append((collector_up(device, y + 6), y + 6))
             row_pins["efp" if positive else "efn"].append((base_up(device, base_side, y + 6), y + 6))
-        tracks = {"casp": y + 8.5, "casn": y + 10.5, "efn": y + 12.3, "efp": y + 13.7}
+        tracks = {"efp": y + 8.5, "casp": y + 10.5, "casn": y + 12.3, "efn": y + 13.7}
         if number == 0:
             for net in ("casp", "casn"):
                 row_pins[net].append((risers[net], tracks[net]))
@@ -509,7 +514,7 @@ def draw():
             for side, (device, _) in cascodes(148.0).items():
                 stack(device.middle - 2, device.e[1], device.middle + 2, device.e[3], "Metal2", "Metal3")
                 row_pins[f"cas{side}"].append((device.middle, device.e[1]))
-        channel(row_pins, tracks)
+        channel(row_pins, tracks, half=0.25)
         below = {net: [(x, tracks[net])] for net, x in risers.items()}
         bands.append(y)
 
@@ -550,8 +555,8 @@ def draw():
     label("Metal2", "vcc", 0, 50.5)
 
     # ports on the channel tracks
-    for net, (x, y) in {"bufp": (-47, low_tracks["bufp"]), "bufn": (-47, low_tracks["bufn"]),
-                        "vcas": (-40, 36.0), "vctrl": (-40, 37.6)}.items():
+    for net, (x, y) in {"bufp": (-47, low_tracks["bufp"]), "bufn": (0, low_tracks["bufn"]),
+                        "vcas": (-40, 36.0), "vctrl": (-40, 42.4)}.items():
         label("Metal4", net, x, y)
     return pins, gates
 
