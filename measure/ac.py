@@ -3,7 +3,12 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.data import folder_parser, load_ac, print_figures
+from measure import step
+from measure.data import folder_parser, load_ac, load_waves, print_figures
+
+SPLICE = 3e9
+STEP_STOP = 5e9
+OVERLAP = (2e9, 3e9)
 
 
 def magnitude_db(response):
@@ -36,9 +41,43 @@ def group_delay(frequency, response):
 
 
 def group_delay_variation(frequency, response, start=0.3e9, stop=20e9):
+    return spread(frequency, group_delay(frequency, response), start, stop)
+
+
+def step_delay(frequency, time, source, output, stop=STEP_STOP):
+    """Group delay of a step response on the AC frequencies up to stop, nan above."""
+    delay = np.full(len(frequency), np.nan)
+    low = frequency <= stop
+    if np.count_nonzero(low) < 3:
+        raise ValueError("too few frequencies for the step response")
+    delay[low] = group_delay(frequency[low], step.transfer(time, source, output, frequency[low]))
+    return delay
+
+
+def splice(frequency, delay_ac, delay_step, at=SPLICE):
+    """The step response's group delay below at, AC's from at up."""
+    low = frequency < at
+    if not np.any(low) or np.all(low):
+        raise ValueError("the splice frequency lies outside the sweep")
+    if not np.all(np.isfinite(delay_step[low])):
+        raise ValueError("the step response does not reach the splice frequency")
+    return np.where(low, delay_step, delay_ac)
+
+
+def overlap(frequency, delay_ac, delay_step, start=OVERLAP[0], stop=OVERLAP[1]):
+    """Largest difference between the two group delays over the band."""
+    band = (frequency >= start) & (frequency <= stop)
+    if np.count_nonzero(band) < 5:
+        raise ValueError("too few points in the overlap band")
+    difference = np.abs(delay_step[band] - delay_ac[band])
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("the step response does not cover the overlap band")
+    return float(difference.max())
+
+
+def spread(frequency, delay, start=0.3e9, stop=20e9):
     if frequency[0] > start or frequency[-1] < stop:
         raise ValueError("the sweep does not span the group-delay band")
-    delay = group_delay(frequency, response)
     band = (frequency >= start) & (frequency <= stop)
     if np.count_nonzero(band) < 20:
         raise ValueError("too few points in the group-delay band")
@@ -46,12 +85,26 @@ def group_delay_variation(frequency, response, start=0.3e9, stop=20e9):
 
 
 def figures(folder, codes=("top", "mid", "bottom")):
+    folder = Path(folder)
     result = {}
+    overlaps = []
     for code in codes:
-        frequency, response = load_ac(Path(folder) / f"ac_{code}.txt")
-        result[f"gain_{code}_db"] = gain_db(frequency, response)
+        frequency, response = load_ac(folder / f"ac_{code}.txt")
+        time, (source, output) = load_waves(folder / f"step_{code}.txt", 2)
+        delay_ac = group_delay(frequency, response)
+        delay_step = step_delay(frequency, time, source, output)
+        delay = splice(frequency, delay_ac, delay_step)
+        np.savetxt(folder / f"group_delay_{code}.txt", np.column_stack([frequency, delay]), fmt="%.9e")
+
+        gain = gain_db(frequency, response)
+        gain_dc = step.transfer(time, source, output, [0.0])[0]
+        result[f"gain_{code}_db"] = gain
         result[f"bw_{code}_ghz"] = bandwidth(frequency, response) / 1e9
-        result[f"gd_var_{code}_ps"] = group_delay_variation(frequency, response) * 1e12
+        result[f"gd_var_{code}_ps"] = spread(frequency, delay) * 1e12
+        result[f"gd_overlap_{code}_ps"] = overlap(frequency, delay_ac, delay_step) * 1e12
+        result[f"lf_step_{code}_db"] = magnitude_db(gain_dc) - gain
+        overlaps.append(result[f"gd_overlap_{code}_ps"])
+    result["gd_overlap_ps"] = max(overlaps)
     return result
 
 

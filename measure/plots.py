@@ -9,21 +9,40 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure.ac import group_delay, magnitude_db
-from measure.data import load_ac, load_waves
+from measure.data import load_ac, load_columns, load_waves
 from measure.mu import differential, load_four_port
 
 CODES = {"top": 31, "mid": 16, "bottom": 0}
 
 
+def delay_curve(folder, name, frequency, response):
+    """The spliced group delay where the ac bench wrote one, AC's own otherwise."""
+    path = folder / f"group_delay_{name}.txt"
+    if not path.exists():
+        return frequency, group_delay(frequency, response), False
+    table = load_columns(path, 2)
+    return table[:, 0], table[:, 1], True
+
+
 def frequency_plots(folder, output, label):
     figure_gain, axis_gain = plt.subplots(figsize=(6, 3.6))
     figure_delay, axis_delay = plt.subplots(figsize=(6, 3.6))
+    sources = set()
     for name, code in CODES.items():
         frequency, response = load_ac(folder / f"ac_{name}.txt")
         axis_gain.semilogx(frequency / 1e9, magnitude_db(response), label=f"code {code}")
-        axis_delay.semilogx(frequency / 1e9, group_delay(frequency, response) * 1e12, label=f"code {code}")
+        delay_frequency, delay, spliced = delay_curve(folder, name, frequency, response)
+        sources.add(spliced)
+        axis_delay.semilogx(delay_frequency / 1e9, delay * 1e12, label=f"code {code}")
+    if sources == {True}:
+        method = "transient below 3 GHz"
+    elif sources == {False}:
+        method = "AC"
+    else:
+        method = "mixed sources"
     axis_gain.set(xlabel="frequency (GHz)", ylabel="gain (dB)", title=f"gain at the pins, {label}")
-    axis_delay.set(xlabel="frequency (GHz)", ylabel="group delay (ps)", title=f"group delay from 10 MHz, {label}")
+    axis_delay.set(xlabel="frequency (GHz)", ylabel="group delay (ps)")
+    axis_delay.set_title(f"group delay, {method}, {label}", fontsize="medium")
     for figure, axis, name in ((figure_gain, axis_gain, "gain"), (figure_delay, axis_delay, "group_delay")):
         axis.grid(True, which="both", alpha=0.3)
         axis.legend()

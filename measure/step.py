@@ -1,0 +1,68 @@
+import numpy as np
+
+
+def settling_tail(time, signal, span=0.3):
+    """Rise still to come after the record and its time constant, from the last `span` of it.
+
+    Three equally spaced points on the record's end fit one decaying exponential. A tail
+    that does not decay is taken as settled, and the record must then be flat.
+    """
+    points = time[-1] - span * (time[-1] - time[0]) * np.array([1.0, 0.5, 0.0])
+    first, second, third = np.interp(points, time, signal)
+    ratio = (third - second) / (second - first) if second != first else 0.0
+    if not 0 < ratio < 1:
+        return 0.0, 0.0
+    spacing = points[1] - points[0]
+    return (third - second) * ratio / (1 - ratio), -spacing / np.log(ratio)
+
+
+def derivative_spectrum(time, signal, frequency):
+    """Fourier transform of the derivative of a signal drawn straight between its samples.
+
+    The settling still to come after the record is added as an exponential tail, so the
+    spectrum carries no ripple from cutting the record short.
+    """
+    rise = np.diff(signal)
+    width = np.diff(time)
+    middle = time[:-1] + width / 2
+    frequency = np.asarray(frequency, dtype=float)
+    kernel = np.exp(-2j * np.pi * np.outer(frequency, middle)) * np.sinc(np.outer(frequency, width))
+    remaining, constant = settling_tail(time, signal)
+    tail = remaining * np.exp(-2j * np.pi * frequency * time[-1]) / (1 + 2j * np.pi * frequency * constant)
+    return kernel @ rise + tail
+
+
+def check_step(time, signal, name, settle=1e-3, tail=0.1):
+    step = signal[-1] - signal[0]
+    if not abs(step) > 0:
+        raise ValueError(f"the {name} carries no step")
+    last = time >= time[-1] - tail * (time[-1] - time[0])
+    if np.count_nonzero(last) < 4:
+        raise ValueError(f"too few samples at the end of the {name}")
+    drift = np.ptp(signal[last]) / abs(step)
+    if drift > settle:
+        raise ValueError(f"the {name} still moves by {drift:.2g} of its step at the end of the record")
+
+
+def transfer(time, source, output, frequency, min_source=0.1):
+    """Transfer function from source to output, from one step response of each.
+
+    Both records must start at rest and end settled, so that the derivatives
+    are whole pulses and no window is needed.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 16 or np.any(np.diff(time) <= 0):
+        raise ValueError("the time axis must rise through at least 16 samples")
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if source.shape != time.shape or output.shape != time.shape:
+        raise ValueError("the waves and the time axis differ in length")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(output))):
+        raise ValueError("the waves hold values that are not finite")
+    check_step(time, source, "source")
+    check_step(time, output, "output")
+
+    source_spectrum = derivative_spectrum(time, source, frequency)
+    if np.min(np.abs(source_spectrum)) < min_source * abs(source[-1] - source[0]):
+        raise ValueError("the source edge is too slow for the highest frequency asked for")
+    return derivative_spectrum(time, output, frequency) / source_spectrum

@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+from scipy import signal
+
+from measure import ac, step
+
+NS = 1e-9
+
+
+def record(numerator, denominator, length=41.0, spacing=0.005, edge=0.5, rise=0.02):
+    """Step response of a filter given in nanoseconds, sampled as ngspice writes it.
+
+    The filter runs on a 0.5 ps grid, and the record keeps every tenth point plus a
+    few finer ones after each corner of the source's ramp.
+    """
+    fine = np.arange(0, round(length / 0.0005)) * 0.0005
+    source = np.clip((fine - edge) / rise, 0, 1) * 1e-3
+    _, output, _ = signal.lsim((numerator, denominator), source, fine)
+    keep = np.zeros(fine.size, dtype=bool)
+    keep[:: round(spacing / 0.0005)] = True
+    for corner in (edge, edge + rise):
+        keep[np.round((corner + np.array([0.0005, 0.0015, 0.0035])) / 0.0005).astype(int)] = True
+    return fine[keep] * NS, source[keep], output[keep]
+
+
+def response(numerator, denominator, frequency):
+    _, value = signal.freqs(numerator, denominator, 2 * np.pi * frequency * NS)
+    return value
+
+
+def closed_pole(frequency, corner):
+    return 1 / (2 * np.pi * corner) / (1 + (frequency / corner) ** 2)
+
+
+def closed_second_order(frequency, natural, quality):
+    w, w0 = 2 * np.pi * frequency, 2 * np.pi * natural
+    return (w0 / quality) * (w0**2 + w**2) / ((w0**2 - w**2) ** 2 + (w * w0 / quality) ** 2)
+
+
+def doublet(pole, zero):
+    """Slow pole-zero pair as self-heating makes it, times a fast pole at 20 GHz."""
+    wp, wz, wf = (2 * np.pi * value * NS for value in (pole, zero, 20e9))
+    return np.polymul([1 / wz, 1], [1]), np.polymul([1 / wp, 1], [1 / wf, 1])
+
+
+@pytest.fixture
+def sweep():
+    return np.logspace(7, np.log10(5e9), 301)
+
+
+def step_delay(sweep, numerator, denominator):
+    time, source, output = record(numerator, denominator)
+    return ac.step_delay(sweep, time, source, output)
+
+
+def test_single_pole(sweep):
+    corner = 1e9
+    tau = 1 / (2 * np.pi * corner * NS)
+    delay = step_delay(sweep, [1], [tau, 1])
+    expected = closed_pole(sweep, corner)
+    assert expected[0] == pytest.approx(159.15e-12, rel=1e-3)
+    band = sweep <= 3e9
+    assert np.max(np.abs(delay[band] - expected[band])) < 0.02e-12
+
+
+def test_second_order_section(sweep):
+    w0 = 2 * np.pi * 2e9 * NS
+    delay = step_delay(sweep, [w0**2], [1, w0 / 0.7, w0**2])
+    expected = closed_second_order(sweep, 2e9, 0.7)
+    band = sweep <= 3e9
+    assert np.max(np.abs(delay[band] - expected[band])) < 0.05e-12
+
+
+def test_thermal_doublet(sweep):
+    numerator, denominator = doublet(30e6, 31.3e6)
+    delay = step_delay(sweep, numerator, denominator)
+    expected = (
+        closed_pole(sweep, 30e6) - closed_pole(sweep, 31.3e6) + closed_pole(sweep, 20e9)
+    )
+    at = np.argmin(np.abs(sweep - 0.3e9))
+    assert expected[at] < closed_pole(sweep[at], 20e9) - 1e-12
+    band = sweep >= 0.1e9
+    assert np.max(np.abs(delay[band] - expected[band])) < 0.02e-12
+
+
+def test_low_frequency_gain(sweep):
+    numerator, denominator = doublet(30e6, 31.3e6)
+    time, source, output = record(numerator, denominator)
+    value = step.transfer(time, source, output, [0.0, 3e6, 1e9])
+    assert abs(value[0]) == pytest.approx(1.0, abs=1e-4)
+    exact = response(numerator, denominator, np.array([3e6, 1e9]))
+    assert np.allclose(value[1:], exact, rtol=1e-4)
+
+
+def test_unsettled_record_fails():
+    time, source, output = record(*doublet(30e6, 31.3e6), length=12.0)
+    with pytest.raises(ValueError, match="still moves"):
+        step.transfer(time, source, output, [1e9])
+
+
+def test_record_without_step_fails():
+    time, source, output = record([1], [0.1, 1])
+    with pytest.raises(ValueError, match="no step"):
+        step.transfer(time, np.zeros_like(source), output, [1e9])
+
+
+def test_slow_edge_fails():
+    time, source, output = record([1], [0.1, 1], rise=2.0)
+    with pytest.raises(ValueError, match="too slow"):
+        step.transfer(time, source, output, [1e9])
+
+
+def test_splice_takes_each_side():
+    frequency = np.logspace(9, 10, 101)
+    delay_ac = np.full(101, 10e-12)
+    delay_step = np.where(frequency <= 5e9, 12e-12, np.nan)
+    spliced = ac.splice(frequency, delay_ac, delay_step)
+    assert np.all(spliced[frequency < 3e9] == 12e-12)
+    assert np.all(spliced[frequency >= 3e9] == 10e-12)
+    assert ac.spread(np.logspace(8, 11, 301), np.where(np.logspace(8, 11, 301) < 3e9, 12e-12, 10e-12)) == pytest.approx(2e-12)
+
+
+def test_splice_fails_short_of_the_splice():
+    frequency = np.logspace(9, 10, 101)
+    delay_step = np.where(frequency <= 2.5e9, 12e-12, np.nan)
+    with pytest.raises(ValueError):
+        ac.splice(frequency, np.full(101, 10e-12), delay_step)
+
+
+def test_overlap_is_the_largest_difference_in_band():
+    frequency = np.logspace(9, 10, 101)
+    delay_ac = np.full(101, 10e-12)
+    delay_step = 10e-12 + 0.2e-12 * (frequency / 2e9) ** -2
+    delay_step[frequency > 5e9] = np.nan
+    first = frequency[frequency >= 2e9][0]
+    expected = 0.2e-12 * (first / 2e9) ** -2
+    assert ac.overlap(frequency, delay_ac, delay_step) == pytest.approx(expected, rel=1e-9)
+    assert ac.overlap(frequency, delay_step, delay_ac) == pytest.approx(expected, rel=1e-9)
+    delay_step[frequency < 1.5e9] += 1e-12
+    assert ac.overlap(frequency, delay_ac, delay_step) == pytest.approx(expected, rel=1e-9)
+
+
+def write_code(folder, code, lag):
+    """AC and step files of a 10 GHz pole, the AC lagging the step's by `lag` seconds."""
+    tau = 1 / (2 * np.pi * 10e9 * NS)
+    frequency = np.logspace(7, 11, 401)
+    value = response([1], [tau, 1], frequency) * np.exp(-2j * np.pi * frequency * lag)
+    np.savetxt(folder / f"ac_{code}.txt", np.column_stack([frequency, value.real, value.imag]))
+    time, source, output = record([1], [tau, 1])
+    np.savetxt(folder / f"step_{code}.txt", np.column_stack([time, source, time, output]))
+
+
+@pytest.mark.parametrize("lags", [(0.03e-12, 0.08e-12), (0.08e-12, 0.03e-12)])
+def test_figures_pick_the_worst_overlap(tmp_path, lags):
+    for code, lag in zip(("top", "bottom"), lags):
+        write_code(tmp_path, code, lag)
+    result = ac.figures(tmp_path, codes=("top", "bottom"))
+    assert result["gd_overlap_top_ps"] == pytest.approx(lags[0] * 1e12, abs=0.005)
+    assert result["gd_overlap_bottom_ps"] == pytest.approx(lags[1] * 1e12, abs=0.005)
+    assert result["gd_overlap_ps"] == pytest.approx(0.08, abs=0.005)
+    expected = (closed_pole(0.3e9, 10e9) - closed_pole(20e9, 10e9) - lags[0]) * 1e12
+    assert result["gd_var_top_ps"] == pytest.approx(expected, abs=0.01)
+    assert result["lf_step_top_db"] == pytest.approx(-20 * np.log10(np.abs(1 / (1 + 0.1j))), abs=0.01)
+    saved = np.loadtxt(tmp_path / "group_delay_top.txt")
+    assert saved.shape == (401, 2)
+    below = saved[:, 0] < 3e9
+    assert np.allclose(saved[below, 1], closed_pole(saved[below, 0], 10e9), atol=0.02e-12)
+
+
+def test_missing_step_file_fails(tmp_path):
+    write_code(tmp_path, "top", 0.0)
+    (tmp_path / "step_top.txt").unlink()
+    with pytest.raises(ValueError):
+        ac.figures(tmp_path, codes=("top",))
+
+
+def test_garbled_step_file_fails(tmp_path):
+    write_code(tmp_path, "top", 0.0)
+    table = np.loadtxt(tmp_path / "step_top.txt")
+    np.savetxt(tmp_path / "step_top.txt", table[:, :3])
+    with pytest.raises(ValueError):
+        ac.figures(tmp_path, codes=("top",))
+    table[100, 3] = np.nan
+    np.savetxt(tmp_path / "step_top.txt", table)
+    with pytest.raises(ValueError):
+        ac.figures(tmp_path, codes=("top",))
