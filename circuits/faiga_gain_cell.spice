@@ -32,12 +32,14 @@ XQ6b stp vctrl emp gnd npn13G2 Nx=10
 XQ6c stp vctrl emp gnd npn13G2 Nx=10
 
 * steering collector resistors
-* The signal drop across these cancels most of the steering devices' self-heating,
-* which otherwise lifts the gain below 30 MHz by up to 0.9 dB at deep attenuation.
+* The signal drop across these cancels the steering devices' self-heating, which
+* otherwise lowers the gain below 30 MHz by 0.64 dB at the bottom code. AC shows
+* that term inverted, so the value is set on a transient step response.
 * The soft saturation they cause at current peaks also offsets the pair's compression
-* at the bottom codes. Bottom-code THD collapses above about 90 ohm, so keep the value.
-XRSn vcc stn gnd rppd w=10u l=2.62u    ; 75 ohm
-XRSp vcc stp gnd rppd w=10u l=2.62u
+* at the bottom codes. Bottom-code THD collapses above about 90 ohm and loses 3 dB
+* at fast_hot below 50 ohm.
+XRSn vcc stn gnd rppd w=10u l=2.04u    ; 60 ohm
+XRSp vcc stp gnd rppd w=10u l=2.04u
 
 * common-mode compensation
 * Each output has its own replica pair and sink. A shared emitter node lets the output

@@ -55,8 +55,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-9
      - Self-heating makes a thermal pole-zero pair near 30 MHz that costs group delay at 0.3 GHz.
      - risks a row
-     - The CML pair is spread over four Nx = 10 per side. The steering devices carry 75 ohm collector resistors, and each compensation copy has its own sink, because their self-heating raised the low-frequency gain at deep attenuation by up to 0.9 dB. The ac bench sweeps from 10 MHz.
-     - rows gd_top, gd_mid, gd_bottom; group-delay plot in the README
+     - The CML pair is spread over four Nx = 10 per side, and each compensation copy has its own sink. The steering devices carry 60 ohm collector resistors, chosen on a transient step response, because without them their self-heating lowers the bottom-code gain after the heat settles by 0.64 dB. AC shows the thermal term inverted, so the ac bench takes group delay below 3 GHz from a step-response transient and AC above, and prints where the two overlap.
+     - rows gd_top, gd_mid, gd_bottom, gd_overlap; group-delay plot in the README
    * - DR-10
      - Without a back-termination the cascoded output reflects with more than unit magnitude near 100 MHz and 50 GHz, so mu falls below 1.
      - blocks

@@ -1,7 +1,7 @@
 gain cell block bench
 .include circuits/faiga_gain_cell.spice
 
-.param dv=-0.2 vid=0.22 fin=2g
+.param dv=-0.2 vid=0.22 fin=2g vstep=0
 .option warn=1
 
 * supply and sink reference
@@ -10,12 +10,14 @@ Vsup vcc vccb 0
 Iref vcc vbn 100u
 XMref vbn vbn 0 0 sg13_hv_nmos w=5u l=0.5u
 
-* differential drive from the input followers
+* differential drive from the input followers, with a step for the low-frequency gain
 Vcm cm 0 {vdd-0.3-0.9}
 Vp sp cm dc 0 ac 0.5 sin(0 {vid/4} {fin})
 Vn sn cm dc 0 ac 0.5 180 sin(0 {-vid/4} {fin})
-Rsp sp bufp 25
-Rsn sn bufn 25
+Vstepp stepp sp pwl(0 0 0.5n 0 0.52n {vstep/2})
+Vstepn stepn sn pwl(0 0 0.5n 0 0.52n {-vstep/2})
+Rsp stepp bufp 25
+Rsn stepn bufn 25
 
 * cascode and control rails
 Vcasi vcasi 0 {vdd-0.40}
@@ -80,6 +82,8 @@ echo "g_unsteered = $&g_unsteered"
 destroy all
 
 * gain law, common mode, bandwidth and group delay over dv
+* AC inverts the thermal term, so its low-frequency step and the group delay near
+* 0.3 GHz read wrong here. The transient step further down gives the true step.
 set step = 0
 set cmhi = -1e3
 set cmlo = 1e3
@@ -112,7 +116,7 @@ foreach point m200 m190 m180 m170 m160 m150 m140 m130 m120 m110 m100 m090 m080 m
   let gd_var_ps = (gdmax - gdmin) * 1e12
   let peak_db = gpk - g1g
   echo "g_$point = $&g1g"
-  echo "lf_step_$point = $&lf_step"
+  echo "lf_step_ac_$point = $&lf_step"
   echo "bw_ghz_$point = $&bw_ghz"
   echo "gd_var_ps_$point = $&gd_var_ps"
   echo "peak_db_$point = $&peak_db"
@@ -143,8 +147,35 @@ echo "cm_shift_max_mv = $cmhi"
 echo "cm_shift_min_mv = $cmlo"
 echo "bw_min_ghz = $bwlo"
 echo "gd_var_max_ps = $gdhi"
-echo "lf_step_max_db = $lfhi"
-echo "lf_step_min_db = $lflo"
+echo "lf_step_ac_max_db = $lfhi"
+echo "lf_step_ac_min_db = $lflo"
+
+* low-frequency gain step by transient at the macro's control differences at tt
+* The gain after the heat settles comes from the end of a 41 ns step response and
+* is set against the 1 GHz AC gain.
+set step = 0
+foreach code 31 16 0
+  let c = $step
+  let dvv = -0.173 * (c eq 0) - 0.058 * (c eq 1) + 0.063 * (c eq 2)
+  alterparam dv = $&dvv
+  alterparam vid = 0
+  alterparam vstep = 2m
+  reset
+  ac lin 1 1e9 1e9
+  let g1g = db((v(midp) - v(midn)) / (v(bufp) - v(bufn)))
+  set gain_ac = "$&g1g"
+  tran 5p 41n 0 5p
+  let vi = v(bufp) - v(bufn)
+  let vo = v(midp) - v(midn)
+  let last = length(vo) - 1
+  let gdc = (vo[last] - vo[0]) / (vi[last] - vi[0])
+  let step_db = db(gdc) - $gain_ac
+  echo "lf_step_tran_code$code = $&step_db"
+  let next = $step + 1
+  set step = "$&next"
+  destroy all
+end
+alterparam vstep = 0
 
 * large signal at 2 ghz: thd at the top, -18 db and -23 db points, vce at both ends
 set step = 0

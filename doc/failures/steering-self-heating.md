@@ -1,7 +1,24 @@
-# Steering devices raised the low-frequency gain
+# Steering resistors were sized on an inverted thermal term
 
-With the steering collectors straight to vcc, the gain cell's gain below 30 MHz rose by up to 0.93 dB at deep attenuation, and group-delay variation reached about 6 ps on the block bench (benches/blocks/gain_cell.sp, tt, schematic).
+The steering collector resistors XRSn and XRSp were first sized on AC. With the steering collectors straight to vcc, AC showed the gain cell's gain below 30 MHz rising by up to 0.93 dB at deep attenuation, and 75 ohm brought the AC step to -0.23 dB. ngspice 45's AC analysis stamps the HBT self-heating feedback with the wrong sign (see the note on self-heating in AC and transient), so that sizing rested on a step of the wrong sign.
 
-Cause: the steering devices carry most of the tail current at low codes, and their self-heating moves their emitter impedance at the signal rate, which shifts the current split below the thermal corner.
+Cause: the steering devices carry most of the tail current at low codes, and their self-heating moves their emitter impedance at the signal rate, which shifts the current split below the thermal corner. In a transient the effect lowers the gain. With the collectors straight to vcc the gain cell's gain after the heat settles is 0.64 dB below its 1 GHz gain at code 0. The signal drop across XRS lowers the steering devices' Vce and power at current peaks and works against this, and 75 ohm overshoots.
 
-Fix: a 75 ohm rppd in series with each side's steering collectors lowers their Vce and power. The worst low-frequency gain step became -0.23 dB and the variation 1.86 ps. The value also sets bottom-code THD (60 ohm gave -33.0 dBc, 75 ohm -36.6 dBc, 100 ohm -25 dBc at a deeper setting).
+## Attempts
+
+The gain steps below are from the transient section of the gain-cell block bench (benches/blocks/gain_cell.sp, tt, schematic): the gain at the end of a 41 ns step response against the 1 GHz AC gain, at the control differences that the macro sets at codes 31, 16 and 0 (-173, -58 and +63 mV). The macro figures come from the ac and thd benches at tt on the schematic, run on scratch copies of the circuits with each value (not kept), and at 60 ohm also from `signoff sim` of the ac and thd benches. Code 31 is unsteered, so its figures do not move (gain-cell step +0.148 dB, macro step +0.387 dB, macro group-delay variation 2.13 ps).
+
+| XRS (ohm) | Cell step, code 16 (dB) | Cell step, code 0 (dB) | Macro step, code 0 (dB) | Macro GD variation, code 16 / code 0 (ps) | Macro THD, code 0, tt / fast_hot (dBc) |
+|---|---|---|---|---|---|
+| 0 | +0.235 | -0.643 | not run | not run | not run |
+| 40 | +0.265 | -0.248 | -0.024 | 2.42 / 1.89 | -37.0 / -33.7 |
+| 50 | +0.272 | -0.152 | +0.096 | 2.50 / 2.03 | -37.9 / -34.9 |
+| 60 | +0.279 | -0.059 | +0.213 | 2.58 / 2.20 | -39.6 / -37.7 |
+| 75 | +0.290 | +0.080 | +0.386 | 2.71 / 3.08 | -48.8 / -37.2 |
+| 90 | +0.300 | +0.215 | +0.554 | 2.85 / 4.48 | no figure, the output is 466 mVppd at the end of the amplitude search |
+| 100 | +0.307 | +0.304 | not run | not run | not run |
+| 120 | +0.321 | +0.476 | not run | not run | not run |
+
+## Fix
+
+XRSn and XRSp are 60 ohm (rppd w = 10 um, l = 2.04 um). The gain cell's own bottom-code step is -0.06 dB, and the macro's bottom-code group-delay variation at tt falls from 3.08 ps to 2.20 ps. The worst bottom-code THD of the macro is -37.7 dBc at fast_hot, against -37.2 dBc at 75 ohm. At 60 ohm the bottom-code THD is -39.6 dBc at tt and -38.2 dBc at fast_cold (`signoff sim`), and -40.6 dBc at slow_cold and -40.2 dBc at slow_hot (scratch decks). Lower values flatten the macro further but lose about 3 dB of THD at fast_hot, and higher values let the bottom-code THD collapse.
