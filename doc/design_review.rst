@@ -45,7 +45,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-7
      - Faults, DRC, LVS and extraction push CI past its 30-minute aim on two cores.
      - minor
-     - The function bench has no power-down pulse. The planted fault targets the short ac bench. CI time is recorded in the README.
+     - The function bench has no power-down pulse. The planted fault targets the function bench, which runs at the typical corner alone for the row function_tt, because the ac bench now carries three step-response transients at every corner. CI time is recorded in the README.
      - CI log, README
    * - DR-8
      - Ladder currents and the gain-cell pole were mis-budgeted.
