@@ -6,7 +6,7 @@ faiga ac response and small-signal step response at the top, middle and bottom c
 vpd pd 0 0
 
 * trapezoidal steps for the step response
-* At a 5 ps step Gear reads the group delay below 3 GHz up to 0.15 ps low against
+* At a 5 ps step Gear reads the group delay below 3 GHz up to 0.18 ps low against
 * a 1 ps run, and trapezoidal within 0.02 ps. AC does not depend on the method.
 .option method=trap
 

@@ -49,7 +49,7 @@ Figures from the `signoff run signoff/faiga.toml` made for this revision on 2026
 
 Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons. The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size.
 
-The plots below come from the same run at tt on the schematic. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 50 MHz shows below the 0.3 GHz edge of the group-delay row.
+The plots below come from the same run at tt on the schematic. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. Where the run holds the ac bench's spliced curve, the plot takes group delay below 3 GHz from the step response, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
 
 ![gain](doc/plots/gain.png)
 ![group delay](doc/plots/group_delay.png)
@@ -104,7 +104,7 @@ Each row's bench is a plain ngspice deck in `benches/` that drives the macro thr
 | Bench | Analysis | Figures |
 |---|---|---|
 | function | transient, 25 GBd PAM-4, code 31 then 0 through the pins | range_db |
-| ac | AC from 10 MHz at codes 31, 16, 0 | gain, bandwidth, group-delay variation |
+| ac | AC from 10 MHz and a small-signal step response at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 3 GHz, AC above), overlap of the two over 2 to 3 GHz |
 | noise | .noise at code 31, source resistors noiseless | vn_in_nv (source EMF), vn_pin_nv |
 | thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
 | wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest |

@@ -1,7 +1,38 @@
 # Self-heating in AC and in transient disagree
 
-The output-stage block bench (benches/blocks/output_stage.sp, tt, schematic) prints the low-frequency gain step of the stage twice. From AC, gain at 10 MHz minus gain at 1 GHz is -0.18 dB. From a 2 MHz transient against the 1 GHz AC gain it is +0.26 dB. A single common-emitter npn13G2 on a scratch deck, not kept in the project, gave a DC incremental gain of -5.17 and an AC gain of -2.30 at 10 kHz with self-heating on, and -2.72 for both with it off.
+ngspice 45 solves the VBIC self-heating of the npn13G2 correctly in DC and transient, but its AC analysis gets the thermal feedback wrong. The same small-signal matrix serves .noise and .sp. Every figure that depends on frequencies near or below the thermal corner (about 30 MHz, rth·cth about 5 ns) must therefore come from a transient.
 
-Cause: not found. ngspice's small-signal linearisation of the VBIC thermal node does not reproduce the operating point's own thermal feedback.
+## What AC and transient give
 
-Consequence: the group-delay rows and the sp row are computed from AC and .sp analyses, so their part below about 1 GHz, where the thermal doublet sits, is uncertain by the size of this difference. The rows pass with 1.2 ps or more of margin. A transient check of group delay near 0.3 GHz has not been run yet.
+The deck benches/blocks/self_heating.sp holds one Nx = 10 common-emitter npn13G2 at 5.00 mA and 1.50 V Vce (360 ohm load from 3.3 V, base voltage searched for the current). It prints the incremental gain from two operating points 0.2 mV apart, the gain of a 1 mV, 10 kHz transient over one whole period, and the AC gain at 10 kHz, each with self-heating on (selft = 1, the kit default) and off (selft = 0). It runs with `scripts/run_block.sh benches/blocks/self_heating.sp tt`. The figures below are from that run on the device model at tt.
+
+| Self-heating | DC | Transient, 10 kHz | AC, 10 kHz | Temperature rise |
+|---|---|---|---|---|
+| on | 37.32 | 37.30 | 40.28 | 10.7 K |
+| off | 39.58 | 39.58 | 39.58 | 0 |
+
+With self-heating on, DC and transient agree within 0.1% and lie 5.7% below the gain at frozen temperature. AC lies 1.8% above it, so it shows the thermal term with the wrong sign. With self-heating off all three agree.
+
+On the whole macro (ac bench, schematic, tt, XRS = 60 ohm) the step response and AC differ as follows. The low-frequency step is the gain after the heat settles against the 1 GHz gain by transient, and the gain at 30 MHz against the 1 GHz gain by AC.
+
+| Code | Low-frequency step, transient | Same by AC | Group-delay variation 0.3 to 20 GHz, transient below 3 GHz | Same by AC alone |
+|---|---|---|---|---|
+| 31 | +0.39 dB | -0.15 dB | 2.13 ps | 3.62 ps |
+| 16 | +0.49 dB | -0.20 dB | 2.58 ps | 4.24 ps |
+| 0 | +0.21 dB | -0.07 dB | 2.20 ps | 2.57 ps |
+
+Between 0.3 and 2 GHz the AC group delay exceeds the transient's by an amount that falls as the square of frequency (3.9 ps at 0.3 GHz, 0.37 ps at 1 GHz and 0.08 ps at 2 GHz for code 31), as the tail of a pole-zero pair of the wrong sign does.
+
+## Cause
+
+The small-signal load of the VBIC thermal branch in ngspice 45's AC analysis does not reproduce the thermal feedback of the operating point, and its sign is wrong. The source line has not been located. The kit card is not at fault, because DC and transient of the same card agree.
+
+## Consequence
+
+- Group delay from 0.3 GHz, low-frequency gain steps and any sizing tuned on them are wrong by AC. The steering collector resistors had been sized on AC (see the note on the steering resistors).
+- The error falls as the square of frequency but is still up to 0.10 ps at 2 GHz at tt and 0.15 ps at fast_cold. The row gd_overlap compares the two methods over 2 to 3 GHz against 0.1 ps and therefore misses at tt (0.104 ps, middle code) and at fast_cold (0.147 ps, middle code, and 0.108 ps at the top code), although the step response agrees within 0.02 ps up to 3 GHz with a 1 ps-step run and within 0.001 ps with a 100 ns record.
+- Noise at 10 GHz, gain at 1 GHz and bandwidth lie far above the thermal corner. They were not checked against a transient.
+
+## Fix
+
+The simulator is not changed. The ac bench takes group delay below 3 GHz from a small-signal step response of the whole macro (2 mV differential through the 50 ohm source, 41 ns at a 5 ps step, trapezoidal integration), transformed to a transfer function, and AC above 3 GHz. Gear integration at the same step read the group delay up to 0.18 ps low, and trapezoidal within 0.02 ps. The record's last 12 ns are fitted with one exponential and the remaining settling is added to the spectrum, which removes a ripple of up to 0.09 ps near 0.3 GHz. The block benches take the low-frequency gain step from a transient (benches/blocks/gain_cell.sp, step section) or a 2 MHz tone (benches/blocks/output_stage.sp).
