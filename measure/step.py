@@ -39,7 +39,7 @@ def check_step(time, signal, name, settle=1e-3, tail=0.1):
     last = time >= time[-1] - tail * (time[-1] - time[0])
     if np.count_nonzero(last) < 4:
         raise ValueError(f"too few samples at the end of the {name}")
-    drift = np.ptp(signal[last]) / abs(step)
+    drift = max(np.ptp(signal[last]), abs(settling_tail(time, signal)[0])) / abs(step)
     if drift > settle:
         raise ValueError(f"the {name} still moves by {drift:.2g} of its step at the end of the record")
 

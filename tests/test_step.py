@@ -98,6 +98,13 @@ def test_unsettled_record_fails():
         step.transfer(time, source, output, [1e9])
 
 
+def test_slow_tail_fails():
+    time, source, output = record([1], [0.1, 1])
+    output = output + 5e-6 * (1 - np.exp(-time / 60e-9))
+    with pytest.raises(ValueError, match="still moves"):
+        step.transfer(time, source, output, [1e9])
+
+
 def test_record_without_step_fails():
     time, source, output = record([1], [0.1, 1])
     with pytest.raises(ValueError, match="no step"):
