@@ -325,8 +325,8 @@ def loads(y):
     """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top."""
     kinds = ["dummy", "stp", "stn", "midp", "midn", "midn", "midp", "stn", "stp", "dummy"]
     names = ["dummy", "XRSp1", "XRSn1", "XRLp1", "XRLn1", "XRLn2", "XRLp2", "XRSn2", "XRSp2", "dummy"]
-    lengths = {"mid": 1.66, "st": 2.62, "dummy": 2.62}
-    top_bar = y + 2.62 + 0.13
+    lengths = {"mid": 1.66, "st": 2.04, "dummy": 2.04}
+    top_bar = y + max(lengths.values()) + 0.13
     pins = {}
     for index, (kind, name) in enumerate(zip(kinds, names)):
         x = -29.5 + 6 * index
