@@ -4,7 +4,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 BLOCKS := input_buffer gain_cell output_stage bias_dac
 
-.PHONY: all typical test signoff blocks corners pattern plots clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+.PHONY: all typical test signoff blocks corners pattern plots layout clean
 
 all: test signoff
 
@@ -18,13 +20,19 @@ pattern: tests/cases/pam4_prbs7.spice
 tests/cases/pam4_prbs7.spice: tests/cases/make_pam4.py
 	python3 $< --output $@
 
-typical: $(VENV)/done tests/cases/pam4_prbs7.spice
+typical: $(VENV)/done tests/cases/pam4_prbs7.spice build/gds/faiga_core.gds
 	signoff sim signoff/faiga.toml function --corner tt
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/done tests/cases/pam4_prbs7.spice
+layout: build/gds/faiga_core.gds
+
+build/gds/faiga_core.gds: layout/faiga_core.py
+	$(KLAYOUT_PYTHON) layout/faiga_core.py $@
+
+signoff: $(VENV)/done tests/cases/pam4_prbs7.spice build/gds/faiga_core.gds
+	signoff run signoff/faiga_core.toml
 	signoff run signoff/faiga.toml
 
 blocks:

@@ -245,7 +245,7 @@ def gain_pair(y):
         gates.append(sink.gate)
 
     # collectors and bases up to the channel tracks; the emitter tracks run on to the steering risers
-    tracks = {"emp": y + 8.5, "emn": y + 10.5, "bufn": y + 12.3, "bufp": y + 13.7}
+    tracks = {"emp": y + 8.5, "bufn": y + 10.3, "bufp": y + 11.9, "emn": y + 13.7}
     pins = {"emp": [], "emn": [], "bufn": [], "bufp": [(row[0].left, tracks["bufp"]), (row[-1].right, tracks["bufp"])]}
     for device, side, base_side in zip(row, "pnnp", ("left", "right", "left", "right")):
         pins["emp" if side == "n" else "emn"].append((collector_up(device, y + 6), y + 6))
