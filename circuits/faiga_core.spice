@@ -11,10 +11,10 @@ XREp1 degp tail gnd rppd w=7u l=0.75u    ; 19 ohm a side with end resistance, no
 XREp2 degp tail gnd rppd w=7u l=0.75u    ; one segment under each pair device
 XREn1 degn tail gnd rppd w=7u l=0.75u
 XREn2 degn tail gnd rppd w=7u l=0.75u
-XCEp1 degp tail cap_cmim w=8.85u l=8.85u    ; 235 fF a side, zero near 36 GHz
-XCEp2 degp tail cap_cmim w=8.85u l=8.85u    ; one half under each pair device
-XCEn1 degn tail cap_cmim w=8.85u l=8.85u
-XCEn2 degn tail cap_cmim w=8.85u l=8.85u
+XCEp1 degp tail cap_cmim w=9.65u l=9.65u    ; 280 fF a side, zero near 30 GHz for bandwidth at slow_hot
+XCEp2 degp tail cap_cmim w=9.65u l=9.65u    ; one half under each pair device
+XCEn1 degn tail cap_cmim w=9.65u l=9.65u
+XCEn2 degn tail cap_cmim w=9.65u l=9.65u
 
 * tail sink
 XMt tail vbn gnd gnd sg13_hv_nmos w=740u l=0.5u ng=74    ; 14 mA at 1.1 V vds

@@ -23,7 +23,9 @@ CUTS = {
     "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.42),
     "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
 }
-STEERING_RISER = 38.45
+STEERING_RISER = 40.1
+CE = 9.65
+GROUND_RAIL = 111.0
 LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
                "TopMetal2": (134, 25)}
 
@@ -135,6 +137,11 @@ class Sink:
         box("Metal1", gate_left, y - 0.9, gate_left + 1.5, y - 0.33)
         self.gate = (gate_left, y - 0.9, gate_left + 1.5, y - 0.33)
 
+    def to_ground(self, y1, y2, left=-GROUND_RAIL, right=GROUND_RAIL):
+        """Sources up to a topmetal1 gnd bus over the source half of the fingers, out to the rails."""
+        stack(self.x1 + 0.5, y1, self.x2 - 0.5, y2, "Metal2", "TopMetal1")
+        box("TopMetal1", left, min(y1, y2 - 1.7), right, y2)
+
     def to_tap(self, tap_top, spacing=6.0):
         """Sources down to the tap strip below on Metal2 straps over the gate bar."""
         x = self.x1 + 2.5
@@ -165,41 +172,36 @@ def collector_up(device, top_y, half=2.0):
     return device.middle
 
 
-def base_up(device, side, top_y):
+def base_up(device, side, top_y, width=1.0):
     """Base strip carried past the device end and up a Metal1 line to a stack onto Metal3."""
-    x = device.b[0] - 1.9 if side == "left" else device.b[2] + 0.6
-    box("Metal1", min(x, device.b[0]), device.b[1], max(x + 0.5, device.b[2]), device.b[3])
-    box("Metal1", x, device.b[1], x + 0.5, top_y)
-    stack(x, top_y - 1.4, x + 0.5, top_y, "Metal1", "Metal3")
-    return x + 0.25
+    x = device.b[0] - 1.4 - width if side == "left" else device.b[2] + 0.6
+    box("Metal1", min(x, device.b[0]), device.b[1], max(x + width, device.b[2]), device.b[3])
+    box("Metal1", x, device.b[1], x + width, top_y)
+    stack(x, top_y - 1.4, x + width, top_y, "Metal1", "Metal3")
+    return x + width / 2
 
 
-def drop(x, y, level, half=0.3):
-    """Riser from a pin's Metal3 at y to a Metal4 track: Metal3 from below, Metal5 from above,
-    so that risers from both sides of a channel never meet."""
-    if abs(y - level) < 1e-6:
-        stack(x - half, level - 0.3, x + half, level + 0.3, "Metal3", "Metal4")
-    elif y < level:
-        box("Metal3", x - half, y, x + half, level)
-        stack(x - half, level - 0.3, x + half, level + 0.3, "Metal3", "Metal4")
-    else:
-        stack(x - half, y - 0.7, x + half, y, "Metal3", "Metal5")
-        box("Metal5", x - half, level, x + half, y)
-        stack(x - half, level - 0.3, x + half, level + 0.3, "Metal4", "Metal5")
+def drop(x, y, level, half, metal="Metal3"):
+    """Riser between a pin at y and a Metal4 track at level. Pins below a channel rise on Metal3;
+    pins above come down on Metal3, or on Metal5 where they would meet a riser from below."""
+    if y < level or metal == "Metal3":
+        box("Metal3", x - half, min(y, level), x + half, max(y, level))
+        return "Metal3"
+    box("Metal5", x - half, level, x + half, y)
+    return "Metal5"
 
-def end_lines(device, end, top_y):
-    """Collector (inner line, Metal2) and base (outer line, Metal1) of a row-end device, carried up to top_y."""
+
+def base_end(device, end, top_y):
+    """Base strip of a row-end device carried out to a Metal1 line up to a stack onto Metal3 at top_y."""
     sign = -1 if end == "left" else 1
     edge = device.b[0] if end == "left" else device.b[2]
-    c_line = sorted((edge + sign * 0.7, edge + sign * 1.2))
-    b_line = sorted((edge + sign * 2.0, edge + sign * 2.5))
-    c_from = device.c[0] if end == "left" else device.c[2]
-    box("Metal1", c_from, device.c[1], c_line[0] if end == "left" else c_line[1], device.c[3])
-    box("Metal1", edge, device.b[1], b_line[0] if end == "left" else b_line[1], device.b[3])
-    stack(c_line[0], device.c[1], c_line[1], device.c[3], "Metal1", "Metal2")
-    box("Metal2", c_line[0], device.c[1], c_line[1], top_y)
-    box("Metal1", b_line[0], device.b[1], b_line[1], top_y)
-    return sum(c_line) / 2, sum(b_line) / 2
+    line = sorted((edge + sign * 2.0, edge + sign * 2.5))
+    x1, x2 = sorted((edge, line[0] if end == "left" else line[1]))
+    box("Metal1", x1, device.b[1], x2, device.b[3])
+    box("Metal1", line[0], device.b[1], line[1], top_y)
+    stack(line[0], top_y - 1, line[1], top_y, "Metal1", "Metal3")
+    return sum(line) / 2
+
 
 def gain_pair(y):
     """Pair as one common-centroid ABBA row; each device has its own RE and CE segment to the tail."""
@@ -220,7 +222,7 @@ def gain_pair(y):
         link = "Metal3" if side == "p" else "Metal4"
         box(link, centre - 2, y - 7.5, centre + 2, y - 5.93)
         cap_top = tail_low - 1.3
-        place("cmim", f"XCE{suffix}", centre - 4.425, cap_top - 8.85, w="8.85u", l="8.85u")
+        place("cmim", f"XCE{suffix}", centre - CE / 2, cap_top - CE, w=f"{CE}u", l=f"{CE}u")
         box("TopMetal2", centre - 2, cap_top - 3, centre + 2, y - 6.98)
         box("TopMetal2", centre - 3, cap_top - 7.5, centre + 3, cap_top - 1.5)
         cuts("TopVia2", centre - 2.5, cap_top - 7, centre + 2.5, cap_top - 2, 0.9, 1.96)
@@ -240,27 +242,25 @@ def gain_pair(y):
     for x, drop_x in ((-41.0, -24.0), (8.14, 24.0)):
         sink = Sink(10, 37, x, sink_y, "XMt")
         sink.to_tap(sink_y - 2.0)
+        sink.to_ground(sink.source[1], sink.source[3])
         box("Metal2", drop_x - 2, sink.drain[1], drop_x + 2, tail_low)
         stack(*sink.gate, "Metal1", "Metal4")
         gates.append(sink.gate)
 
     # collectors and bases up to the channel tracks; the emitter tracks run on to the steering risers
-    tracks = {"emp": y + 8.5, "bufn": y + 10.3, "bufp": y + 11.9, "emn": y + 13.7}
-    pins = {"emp": [], "emn": [], "bufn": [], "bufp": [(row[0].left, tracks["bufp"]), (row[-1].right, tracks["bufp"])]}
+    levels = {"emp": y + 8.5, "bufn": y + 10.3, "bufp": y + 11.9, "emn": y + 13.7}
+    pins = {"emp": [(-STEERING_RISER, levels["emp"], 1.0)], "emn": [(STEERING_RISER, levels["emn"], 1.0)],
+            "bufn": [], "bufp": [(row[0].left + 0.5, levels["bufp"], 0.5), (row[-1].right - 0.5, levels["bufp"], 0.5)]}
     for device, side, base_side in zip(row, "pnnp", ("left", "right", "left", "right")):
-        pins["emp" if side == "n" else "emn"].append((collector_up(device, y + 6), y + 6))
-        pins["bufn" if side == "n" else "bufp"].append((base_up(device, base_side, y + 6), y + 6))
-    channel(pins, {net: level for net, level in tracks.items() if net.startswith("buf")}, half=0.25)
-    for net, level in tracks.items():
-        if net.startswith("em"):
-            for x, pin_y in pins[net]:
-                drop(x, pin_y, level, half=1.0)
-            xs = [x for x, _ in pins[net]] + [STEERING_RISER * (-1 if net == "emp" else 1)]
-            box("Metal4", min(xs) - 1, level - 0.5, max(xs) + 1, level + 0.5)
+        pins["emp" if side == "n" else "emn"].append((collector_up(device, y + 6), y + 6, 1.0))
+        pins["bufn" if side == "n" else "bufp"].append((base_up(device, base_side, y + 6), y + 6, 0.5))
+    channel(pins, {net: (level, 0.5, 0.5 if net.startswith("em") else 0.6) for net, level in levels.items()})
+    tracks = levels
     return row, tracks, gates
 
 def steering(side, y, top_y, emitter_track):
-    """Two rows a side, each one cascode beside three steering devices on a shared emitter strip."""
+    """Two rows a side, each one cascode beside three steering devices. Each collector rises on a
+    Metal3 column to the channel, and the emitters meet on a Metal4 plane fed by the pair collector."""
     x0, order = (-60.2, "sssc") if side == "p" else (2.0, "csss")
     outer, inner = ("left", "right") if side == "p" else ("right", "left")
     cascodes = ["XQ4a", "XQ4b"] if side == "p" else ["XQ3a", "XQ3b"]
@@ -268,31 +268,40 @@ def steering(side, y, top_y, emitter_track):
     names = [[steers[0], steers[1], steers[2], cascodes[0]], [steers[3], steers[4], steers[5], cascodes[1]]]
     if side == "n":
         names = [list(reversed(row)) for row in names]
-    rows = [hbt_row(5, x0, level, row) for level, row in zip((y, y + 8.2), names)]
-    riser = STEERING_RISER * (-1 if side == "p" else 1)
-    assert abs(riser - rows[0][1 if side == "p" else 2].middle) < 1e-6
+    rows = [hbt_row(5, x0, level, row) for level, row in zip((y, y + 9.4), names)]
     for row in rows:
         join(row, "e")
-        steer = [device for device, kind in zip(row, order) if kind == "s"]
-        join(steer, "c")
-        join(steer, "b")
-        steer_lines = end_lines(steer[0] if side == "p" else steer[-1], outer, top_y)
-        cascode_lines = end_lines(row[order.index("c")], inner, top_y)
-        stack(riser - 3, row[0].e[1], riser + 3, row[0].e[3], "Metal2", "Metal3")
-    box("Metal3", riser - 1, emitter_track - 0.5, riser + 1, rows[1][0].e[3])
-    stack(riser - 1, emitter_track - 0.5, riser + 1, emitter_track + 0.5, "Metal3", "Metal4")
-    pins = {}
-    for net, (collector, base) in ((f"st{side}", steer_lines), (f"mid{side}", cascode_lines)):
-        stack(collector - 0.25, top_y - 1, collector + 0.25, top_y, "Metal2", "Metal3")
-        stack(base - 0.25, top_y - 1, base + 0.25, top_y, "Metal1", "Metal3")
-        pins[net] = [(collector, top_y)]
-        pins["vctrl" if net.startswith("st") else "vcas"] = [(base, top_y)]
+        join([device for device, kind in zip(row, order) if kind == "s"], "b")
+        for device in row:
+            if side == "p":
+                tab, emitter = (device.x + 7.1, device.x + 8.3), (device.x - 0.9, device.x + 6.3)
+            else:
+                tab, emitter = (device.x - 0.9, device.x + 0.3), (device.x + 1.1, device.x + 8.3)
+            box("Metal1", tab[0], device.c[1], tab[1], device.top + 2.0)
+            stack(tab[0], device.top + 0.2, tab[1], device.top + 2.0, "Metal1", "Metal3")
+            stack(emitter[0], device.e[1], emitter[1], device.e[3], "Metal2", "Metal5")
+        steer_end = row[0] if side == "p" else row[-1]
+        pins = {"vctrl": [(base_end(steer_end, outer, top_y), top_y)],
+                "vcas": [(base_end(row[order.index("c")], inner, top_y), top_y)]}
+    for device, kind in zip(rows[0], order):
+        centre = device.x + 7.7 if side == "p" else device.x - 0.3
+        half = 0.3
+        box("Metal3", centre - half, device.top + 0.2, centre + half, top_y)
+        pins.setdefault(f"mid{side}" if kind == "c" else f"st{side}", []).append((centre, top_y, half))
+
+    # emitter plane on metal5, slotted over the collector columns so that they couple little to it
+    plane = db.Region(db.DBox(rows[0][0].left, y - 3.6, rows[0][-1].right, rows[1][0].top + 0.1).to_itype(layout.dbu))
+    for x, _, half in pins[f"mid{side}"] + pins[f"st{side}"]:
+        plane -= db.Region(db.DBox(x - half - 1.0, rows[0][0].top, x + half + 1.0, rows[1][0].top + 0.1).to_itype(layout.dbu))
+    top.shapes(index["Metal5"]).insert(plane)
+    riser = STEERING_RISER * (-1 if side == "p" else 1)
+    box("Metal3", riser - 1, emitter_track, riser + 1, y - 2.6)
+    stack(riser - 1, y - 3.6, riser + 1, y - 2.6, "Metal3", "Metal5")
     return pins
 
 
 def compensation(side, y, bottom_y):
     """Replica pair of a side: Q7 (vcas, collector to vcc) and Q8 (vctrl, collector to the output)."""
-    sign = -1 if side == "p" else 1
     q7 = Hbt(4, -63.75 if side == "p" else 58.2, y, f"XQ7{side}")
     q8 = Hbt(9, -50.9 if side == "p" else 36.1, y, f"XQ8{side}")
     join((q7, q8) if side == "p" else (q8, q7), "e")
@@ -301,16 +310,13 @@ def compensation(side, y, bottom_y):
         x = device.middle
         box("Metal1", x - 0.4, bottom_y, x + 0.4, device.b[3])
         stack(x - 0.4, bottom_y, x + 0.4, bottom_y + 1, "Metal1", "Metal3")
-        pins[net] = [(x, bottom_y + 1)]
+        pins[net] = [(x, bottom_y + 1, 0.4)]
 
-    # q8 collector from its inner end down to the channel
-    edge = q8.b[2] if side == "p" else q8.b[0]
-    line = sorted((edge - sign * 0.7, edge - sign * 1.2))
-    box("Metal1", q8.c[2] if side == "p" else line[0], q8.c[1], line[1] if side == "p" else q8.c[0], q8.c[3])
-    stack(line[0], q8.c[1], line[1], q8.c[3], "Metal1", "Metal2")
-    box("Metal2", line[0], bottom_y, line[1], q8.c[3])
-    stack(line[0], bottom_y, line[1], bottom_y + 1, "Metal2", "Metal3")
-    pins[f"mid{side}"] = [(sum(line) / 2, bottom_y + 1)]
+    # q8 collector up into a tab away from q7, then down over the device on metal3
+    left = q8.x + 14.5 if side == "p" else q8.x - 0.9
+    box("Metal1", left, q8.c[1], left + 1.2, q8.top + 2.0)
+    stack(left, q8.top + 0.2, left + 1.2, q8.top + 2.0, "Metal1", "Metal3")
+    pins[f"mid{side}"] = [(left + 0.6, q8.top + 2.0, 0.3)]
 
     # shared emitter up to the sink, q7 collector up to vcc
     junction = (q7.right + q8.left) / 2 if side == "p" else (q8.right + q7.left) / 2
@@ -322,9 +328,12 @@ def compensation(side, y, bottom_y):
 
 
 def loads(y):
-    """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top."""
+    """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top.
+    Each signal head gets a tall pad for its via arrays; two risers are narrowed or moved to Metal5
+    where a collector column of the other side rises below them."""
     kinds = ["dummy", "stp", "stn", "midp", "midn", "midn", "midp", "stn", "stp", "dummy"]
     names = ["dummy", "XRSp1", "XRSn1", "XRLp1", "XRLn1", "XRLn2", "XRLp2", "XRSn2", "XRSp2", "dummy"]
+    risers = {"XRLp2": (3.2, 4.8, "Metal3"), "XRSp2": (2.0, 3.0, "Metal5")}
     lengths = {"mid": 1.66, "st": 2.04, "dummy": 2.04}
     top_bar = y + max(lengths.values()) + 0.13
     pins = {}
@@ -333,13 +342,19 @@ def loads(y):
         length = lengths["dummy" if kind == "dummy" else kind[:-1]]
         segment = Resistor(5, length, x, y, name)
         box("Metal1", x + 0.02, segment.high[1], x + 4.98, top_bar + 0.3)
+        stack(x + 0.5, top_bar, x + 4.5, top_bar + 0.3, "Metal1", "Metal2")
         if kind == "dummy":
             stack(x + 0.5, segment.low[1], x + 4.5, segment.low[3], "Metal1", "Metal2")
             box("Metal2", x + 0.5, segment.low[1], x + 1.5, top_bar + 1.5)
-        else:
-            stack(x + 0.5, segment.low[1], x + 4.5, segment.low[3], "Metal1", "Metal3")
-            pins.setdefault(kind, []).append((x + 2.5, segment.low[3]))
-        stack(x + 0.5, top_bar, x + 4.5, top_bar + 0.3, "Metal1", "Metal2")
+            continue
+        left, right, metal = risers.get(name, (1.7, 3.3, "Metal3") if kind.startswith("mid") else (2.0, 3.0, "Metal3"))
+        bottom = segment.low[1] - 1.0
+        box("Metal1", x + 0.02, bottom, x + 4.98, segment.low[3])
+        pad = (x + 0.5, x + 4.5) if name != "XRLp2" else (x + 3.0, x + 5.0)
+        stack(pad[0], bottom, pad[1], segment.low[3], "Metal1", "Metal3")
+        if metal == "Metal5":
+            stack(x + left, bottom, x + right, segment.low[3], "Metal3", "Metal5")
+        pins.setdefault(kind, []).append((x + (left + right) / 2, bottom + 0.01, (right - left) / 2, metal))
     box("Metal2", -29.5, top_bar, 29.5, top_bar + 1.5)
     pins["vcc"] = [(0, top_bar + 1.5)]
     return pins
@@ -368,6 +383,7 @@ def cml_row(y, names, nets, segments, caps):
         for x, name in ((junction - 11.3, "XMt" + top_net[-1]), (junction + 3.08, "XMt" + bottom_net[-1])):
             sink = Sink(8.75, 9, x, sink_y, name)
             sink.to_tap(sink_y - 2.0)
+            sink.to_ground(sink_y + 0.3, sink_y + 1.8)
             stack(*sink.gate, "Metal1", "Metal4")
             gates.append(sink.gate)
 
@@ -395,8 +411,8 @@ def followers(y):
         base = Resistor(24, 0.65, device.b[0] if side == "p" else device.b[2] - 24, y - 5.1, f"XRbs{side}")
         box("Metal1", device.b[0] + 0.5, base.high[1], device.b[2] - 0.5, device.b[3])
         tap_x = -12 if side == "p" else 12
-        stack(tap_x - 1, base.low[1], tap_x + 1, base.low[3], "Metal1", "Metal3")
-        pins[f"mid{side}"] = [(tap_x, base.low[3])]
+        stack(tap_x - 1, base.low[1], tap_x + 1, base.low[3], "Metal1", "Metal5")
+        pins[f"mid{side}"] = [(tap_x, base.low[1], 0.5, "Metal5")]
         inner = -14.5 if side == "p" else 11.5
         box("Metal1", inner, device.c[1], inner + 3, y + 4.8)
         pins[f"ef{side}"] = device
@@ -421,16 +437,18 @@ def cascodes(y):
     return devices
 
 
-def side_sinks(side, comp, resistor):
+def side_sinks(side, comp, resistor, replica_y, follower_y):
     """Replica and follower sinks in a column at the outer edge, with their drain links."""
     sign = -1 if side == "p" else 1
     sinks = []
-    for fingers, y, name in ((34, 45.0, f"XMc{side}"), (24, 62.0, f"XMef{side}")):
+    for fingers, y, name in ((34, replica_y, f"XMc{side}"), (24, follower_y, f"XMef{side}")):
         width = 0.88 * fingers + 0.3
         x = -99.5 if side == "p" else 99.5 - width
         sink = Sink(10, fingers, x, y, name)
         tap(-106 if side == "p" else x, y - 3.0, x + width if side == "p" else 106, y - 2.0)
         sink.to_tap(y - 2.0)
+        sink.to_ground(sink.source[1], sink.source[3],
+                       *((-GROUND_RAIL, x + 1) if side == "p" else (x + width - 1, GROUND_RAIL)))
         stack(*sink.gate, "Metal1", "Metal4")
         sinks.append(sink)
     replica, follower = sinks
@@ -439,26 +457,42 @@ def side_sinks(side, comp, resistor):
     x, y1, y2 = comp
     stack(x - 2, y1, x + 2, y2, "Metal3", "Metal4")
     drain_x = sign * 82
-    box("Metal4", min(x, drain_x) - 2, 50.4, max(x, drain_x) + 2, 51.4)
-    stack(drain_x - 2, 50.4, drain_x + 2, 51.4, "Metal2", "Metal4")
+    box("Metal4", min(x, drain_x) - 2, y1, max(x, drain_x) + 2, y2)
+    stack(drain_x - 2, y1, drain_x + 2, y2, "Metal2", "Metal4")
 
-    # follower sink resistor over to its sink on metal3
+    # follower sink resistor over to the inner end of its sink's drain strap on metal3
     low = resistor.low
     stack(low[0] + 0.5, low[1], low[2] - 0.5, low[3], "Metal1", "Metal3")
-    box("Metal3", min(low[0], drain_x) - 1, low[1] - 0.1, max(low[2], drain_x) + 1, low[3] + 0.1)
-    box("Metal3", drain_x - 1, low[1] - 0.1, drain_x + 1, follower.drain[3])
-    stack(drain_x - 1, follower.drain[3] - 1.2, drain_x + 1, follower.drain[3], "Metal2", "Metal3")
-    return [sink.gate for sink in sinks]
+    inner = follower.x2 + 1.5 if side == "p" else follower.x1 - 1.5
+    box("Metal2", min(inner, follower.x1) - 1, follower.drain[1], max(inner, follower.x2) + 1, follower.drain[3])
+    box("Metal3", min(low[0], inner) - 1, low[1] - 0.1, max(low[2], inner) + 1, low[3] + 0.1)
+    box("Metal3", inner - 1, low[1] - 0.1, inner + 1, follower.drain[3])
+    stack(inner - 1, follower.drain[1], inner + 1, follower.drain[3], "Metal2", "Metal3")
+    return sinks
 
 
-def channel(pins, tracks, half=0.4):
-    """Each net on its own Metal4 track, reached from every pin by a Metal3 riser."""
-    for net, level in tracks.items():
-        points = pins[net]
-        for x, y in points:
-            drop(x, y, level, half=min(half, 0.5))
-        xs = [x for x, _ in points]
-        box("Metal4", min(xs) - half, level - half, max(xs) + half, level + half)
+def channel(pins, tracks):
+    """Each net on its own Metal4 track, reached from every pin by a riser; a track is (level, half
+    height, half height of its landings), a pin (x, y), (x, y, half width) or (x, y, half width,
+    riser metal). Overlapping risers of one net share one landing, taller than the track so that
+    it holds enough vias."""
+    for net, (level, track_half, landing_half) in tracks.items():
+        points = [tuple(point) + (0.25, "Metal3")[len(point) - 2:] for point in pins[net]]
+        landings = {"Metal3": [], "Metal5": []}
+        for x, y, half, metal in points:
+            landings[drop(x, y, level, half, metal)].append([x - half, x + half])
+        for metal, spans in landings.items():
+            merged = []
+            for span in sorted(spans):
+                if merged and span[0] <= merged[-1][1]:
+                    merged[-1][1] = max(merged[-1][1], span[1])
+                else:
+                    merged.append(span)
+            for x1, x2 in merged:
+                lower, upper = ("Metal3", "Metal4") if metal == "Metal3" else ("Metal4", "Metal5")
+                stack(x1, level - landing_half, x2, level + landing_half, lower, upper)
+        box("Metal4", min(x - half for x, _, half, _ in points), level - track_half,
+            max(x + half for x, _, half, _ in points), level + track_half)
 
 
 def draw():
@@ -468,16 +502,20 @@ def draw():
         for net, points in found.items():
             pins.setdefault(net, []).extend(points)
 
-    # gain cell
+    # gain cell: pair, steering rows, their channel, replicas and loads above it
     pair, low_tracks, gates = gain_pair(0)
+    channel_y = 34.5
     for side in "pn":
-        gather(steering(side, 18.5, 34.0, low_tracks["emp" if side == "p" else "emn"]))
-        gather(compensation(side, 50.0, 45.5))
-    gather(loads(47.0))
-    followers_at = 64.0
+        gather(steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"]))
+        gather(compensation(side, 52.0, 48.0))
+    gather(loads(51.0))
+    followers_at = 61.0
     found = followers(followers_at)
     gather({net: found[net] for net in ("midp", "midn")})
-    channel(pins, {"vcas": 36.0, "stp": 37.6, "stn": 39.2, "midp": 40.8, "vctrl": 42.4, "midn": 44.0}, half=0.25)
+    levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
+              "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
+    channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
+
 
     # follower emitters out to the side risers and the sink resistors, sinks in the side columns
     risers = {"efp": -49.5, "efn": 49.5, "casp": -51.5, "casn": 51.5}
@@ -487,15 +525,17 @@ def draw():
         box("Metal2", outer, device.e[1], sign * 57.5, device.e[3])
         x = risers[f"ef{side}"]
         stack(x - 0.5, device.e[1], x + 0.5, device.e[3], "Metal2", "Metal3")
-        resistor = Resistor(6, 3.2, -58 if side == "p" else 52, followers_at - 3.63, f"XRsf{side}")
+        resistor = Resistor(6, 3.2, -58 if side == "p" else 52, followers_at - 2.57, f"XRsf{side}")
         stack(resistor.high[0] + 0.5, resistor.high[1], resistor.high[2] - 0.5, resistor.high[3], "Metal1", "Metal2")
-        gates += side_sinks(side, pins[f"comp{side}"][0], resistor)
+        box("Metal2", resistor.high[0] + 0.5, device.e[1], resistor.high[2] - 0.5, resistor.high[3])
+        sinks = side_sinks(side, pins[f"comp{side}"][0], resistor, 45.0, 58.5)
+        gates += [sink.gate for sink in sinks]
 
     # output pair, two rows with their channels
-    below = {net: [(x, followers_at + 0.77)] if net.startswith("ef") else [] for net, x in risers.items()}
+    below = {net: [(x, followers_at + 0.77, 0.5)] if net.startswith("ef") else [] for net, x in risers.items()}
     rows = (("XQp1", "XQn1", "XQn2", "XQp2"), ("XQn3", "XQp3", "XQp4", "XQn4"))
     bands = []
-    for number, (y, names) in enumerate(zip((93.0, 128.0), rows)):
+    for number, (y, names) in enumerate(zip((90.0, 125.0), rows)):
         nets = ["emitp" if name.startswith("XQp") else "emitn" for name in names]
         segments = [f"XRe{2 * number + 1}", f"XRe{2 * number + 2}"]
         caps = [f"XCe{2 * number + 1}", f"XCe{2 * number + 2}"]
@@ -504,18 +544,19 @@ def draw():
         row_pins = {net: list(points) for net, points in below.items()}
         for device, name, base_side in zip(row, names, ("left", "right", "left", "right")):
             positive = name.startswith("XQp")
-            row_pins["casn" if positive else "casp"].append((collector_up(device, y + 6), y + 6))
-            row_pins["efp" if positive else "efn"].append((base_up(device, base_side, y + 6), y + 6))
-        tracks = {"efp": y + 8.5, "casp": y + 10.5, "casn": y + 12.3, "efn": y + 13.7}
+            row_pins["casn" if positive else "casp"].append((collector_up(device, y + 6), y + 6, 1.0))
+            row_pins["efp" if positive else "efn"].append((base_up(device, base_side, y + 6), y + 6, 0.5))
+        tracks = {"efp": (y + 8.5, 0.5, 0.5), "casp": (y + 10.5, 0.5, 0.5), "casn": (y + 12.3, 0.5, 0.5),
+                  "efn": (y + 14.1, 0.5, 0.5)}
         if number == 0:
             for net in ("casp", "casn"):
-                row_pins[net].append((risers[net], tracks[net]))
+                row_pins[net].append((risers[net], tracks[net][0], 0.5))
         if number == 1:
-            for side, (device, _) in cascodes(148.0).items():
-                stack(device.middle - 2, device.e[1], device.middle + 2, device.e[3], "Metal2", "Metal3")
-                row_pins[f"cas{side}"].append((device.middle, device.e[1]))
-        channel(row_pins, tracks, half=0.25)
-        below = {net: [(x, tracks[net])] for net, x in risers.items()}
+            for side, (device, _) in cascodes(y + 20.0).items():
+                stack(device.middle - 2, device.e[1], device.middle + 2, device.e[3], "Metal2", "Metal5")
+                row_pins[f"cas{side}"].append((device.middle, device.e[1], 1.0, "Metal5"))
+        channel(row_pins, tracks)
+        below = {net: [(x, tracks[net][0], 0.5)] for net, x in risers.items()}
         bands.append(y)
 
     # emitter nets of the two rows joined on metal5 beside the axis
@@ -527,36 +568,49 @@ def draw():
     box("Metal5", 1.75, lower - 12.6, 3.25, upper - 11.0)
     stack(1.75, upper - 11.7, 3.25, upper - 11.0, "Metal2", "Metal5")
 
-    # sink gates to the vbn rails on metal4, taps to the gnd rails on metal3
+    # sink gates to the vbn rails on metal4
     for x1, y1, x2, y2 in gates:
         box("Metal4", -103 if x1 < 0 or y1 < 0 else x1, y1, x2 if x1 < 0 else 103, y2)
     for x in (-103, 101.5):
-        box("Metal4", x, -38.5, x + 1.5, 112)
+        box("Metal4", x, -38.5, x + 1.5, upper - 17.0)
     label("Metal4", "vbn", -102.25, 0)
-    for y in (-40.03, lower - 20.3, upper - 20.3):
+
+    # gnd: taps to metal3 rails, sink sources on topmetal1 buses to topmetal2 rails at both edges
+    tap_rows = (-40.03, lower - 20.3, upper - 20.3)
+    for y in tap_rows:
         box("Metal1", -106, y, 106, y + 1)
-    for y in (-40.03, lower - 20.3, upper - 20.3, 42.0, 59.0):
+    for y in tap_rows + tuple(sink.y1 - 3.0 for sink in sinks):
         for x in (-106, 104):
             stack(x, y, x + 2, y + 1, "Metal1", "Metal3")
     for x in (-106, 104):
         box("Metal3", x, -40.03, x + 2, upper - 19.3)
+    for x in (-GROUND_RAIL, GROUND_RAIL - 5):
+        box("TopMetal2", x, -41.0, x + 5, upper - 14.0)
+    buses = [(-36.73, -32.33), (lower - 17.0, lower - 15.5), (upper - 17.0, upper - 15.5)]
+    for y1, y2 in buses + [(sink.source[1], sink.source[3]) for sink in sinks]:
+        for x in (-GROUND_RAIL, GROUND_RAIL - 5):
+            stack(x, min(y1, y2 - 2.4), x + 5, y2, "TopMetal1", "TopMetal2")
     label("Metal1", "gnd", -105, -39.5)
 
     # vcc on topmetal2: a rail on the axis, a bar across the replica collectors and one over the terminations
-    box("TopMetal2", -2, 49.75, 2, 163.5)
-    stack(-2, 49.75, 2, 51.75, "Metal2", "TopMetal2")
-    stack(-2, 69.71, 2, 71.71, "Metal1", "TopMetal2")
+    strap = 53.17
+    box("TopMetal2", -2, strap, 2, upper + 36.5)
+    for x in (-27, -21, 0, 21, 27):
+        stack(x - 2, strap, x + 2, strap + 2.0, "Metal2", "TopMetal2")
+    box("TopMetal2", -29.5, strap, 29.5, strap + 2.11)
+    stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
     for q7x in (-60.975, 60.975):
-        stack(q7x - 2, 53.28, q7x + 2, 57.28, "Metal1", "TopMetal2")
-    box("TopMetal2", -62.975, 53.28, 62.975, 57.28)
+        stack(q7x - 2, strap + 2.11, q7x + 2, strap + 4.41, "Metal1", "TopMetal2")
+    box("TopMetal2", -62.975, strap + 2.11, 62.975, strap + 4.41)
     for x in (-14.525, 14.525):
-        stack(x - 1, 160.31, x + 1, 162.31, "Metal2", "TopMetal2")
-    box("TopMetal2", -15.525, 160.31, 15.525, 163.5)
-    label("Metal2", "vcc", 0, 50.5)
+        stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
+    box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
+    label("Metal2", "vcc", 0, strap + 0.75)
 
     # ports on the channel tracks
-    for net, (x, y) in {"bufp": (-47, low_tracks["bufp"]), "bufn": (0, low_tracks["bufn"]),
-                        "vcas": (-40, 36.0), "vctrl": (-40, 42.4)}.items():
+    ports = {"bufp": (-47, low_tracks["bufp"]), "bufn": (0, low_tracks["bufn"]),
+             "vcas": (-40, channel_y + levels["vcas"][0]), "vctrl": (-40, channel_y + levels["vctrl"][0])}
+    for net, (x, y) in ports.items():
         label("Metal4", net, x, y)
     return pins, gates
 
