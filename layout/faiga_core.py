@@ -329,13 +329,14 @@ def compensation(side, y, bottom_y):
 
 def loads(y):
     """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top.
-    Each signal head gets a tall pad for its via arrays; two risers are narrowed or moved to Metal5
-    where a collector column of the other side rises below them."""
+    The two halves of each load meet on a Metal2 strap under their heads, where the follower's base
+    resistor taps it, so that little wire lies between a load and the follower."""
     kinds = ["dummy", "stp", "stn", "midp", "midn", "midn", "midp", "stn", "stp", "dummy"]
     names = ["dummy", "XRSp1", "XRSn1", "XRLp1", "XRLn1", "XRLn2", "XRLp2", "XRSn2", "XRSp2", "dummy"]
-    risers = {"XRLp2": (3.2, 4.8, "Metal3"), "XRSp2": (2.0, 3.0, "Metal5")}
     lengths = {"mid": 1.66, "st": 2.04, "dummy": 2.04}
     top_bar = y + max(lengths.values()) + 0.13
+    bottom = y - 3.43
+    straps = {"midp": (bottom, bottom + 1.3), "midn": (bottom + 1.6, bottom + 2.9)}
     pins = {}
     for index, (kind, name) in enumerate(zip(kinds, names)):
         x = -29.5 + 6 * index
@@ -347,17 +348,23 @@ def loads(y):
             stack(x + 0.5, segment.low[1], x + 4.5, segment.low[3], "Metal1", "Metal2")
             box("Metal2", x + 0.5, segment.low[1], x + 1.5, top_bar + 1.5)
             continue
-        left, right, metal = risers.get(name, (1.7, 3.3, "Metal3") if kind.startswith("mid") else (2.0, 3.0, "Metal3"))
-        bottom = segment.low[1] - 1.0
         box("Metal1", x + 0.02, bottom, x + 4.98, segment.low[3])
-        pad = (x + 0.5, x + 4.5) if name != "XRLp2" else (x + 3.0, x + 5.0)
-        stack(pad[0], bottom, pad[1], segment.low[3], "Metal1", "Metal3")
-        if metal == "Metal5":
-            stack(x + left, bottom, x + right, segment.low[3], "Metal3", "Metal5")
-        pins.setdefault(kind, []).append((x + (left + right) / 2, bottom + 0.01, (right - left) / 2, metal))
+        if kind in straps:
+            stack(x + 0.5, straps[kind][0], x + 4.5, straps[kind][1], "Metal1", "Metal2")
+            continue
+        stack(x + 0.5, bottom, x + 4.5, segment.low[3], "Metal1", "Metal3")
+        if name == "XRSp2":
+            stack(x + 2.0, bottom, x + 3.0, segment.low[3], "Metal3", "Metal5")
+            pins.setdefault(kind, []).append((x + 2.5, bottom + 0.01, 0.5, "Metal5"))
+        else:
+            pins.setdefault(kind, []).append((x + 2.5, bottom + 0.01, 0.8))
+    for net, (x1, x2, riser) in {"midp": (-11.0, 11.0, -9.0), "midn": (-5.0, 5.0, 3.0)}.items():
+        y1, y2 = straps[net]
+        box("Metal2", x1, y1, x2, y2)
+        stack(riser - 0.8, y1, riser + 0.8, y2, "Metal2", "Metal3")
+        pins[net] = [(riser, y1 + 0.01, 0.8)]
     box("Metal2", -29.5, top_bar, 29.5, top_bar + 1.5)
-    pins["vcc"] = [(0, top_bar + 1.5)]
-    return pins
+    return pins, straps
 
 
 def cml_row(y, names, nets, segments, caps):
@@ -410,11 +417,11 @@ def followers(y):
         device = Hbt(10, x, y, f"XQef{side}")
         base = Resistor(24, 0.65, device.b[0] if side == "p" else device.b[2] - 24, y - 5.1, f"XRbs{side}")
         box("Metal1", device.b[0] + 0.5, base.high[1], device.b[2] - 0.5, device.b[3])
-        tap_x = -12 if side == "p" else 12
-        stack(tap_x - 1, base.low[1], tap_x + 1, base.low[3], "Metal1", "Metal5")
-        pins[f"mid{side}"] = [(tap_x, base.low[1], 0.5, "Metal5")]
-        inner = -14.5 if side == "p" else 11.5
-        box("Metal1", inner, device.c[1], inner + 3, y + 4.8)
+        inner = base.low[2] - 2 if side == "p" else base.low[0]
+        stack(inner, base.low[1], inner + 2, base.low[3] + 0.5, "Metal1", "Metal5")
+        pins[f"base{side}"] = (inner, base.low[1], inner + 2, base.low[3] + 0.5)
+        collector = -14.5 if side == "p" else 11.5
+        box("Metal1", collector, device.c[1], collector + 3, y + 4.8)
         pins[f"ef{side}"] = device
     Resistor(24, 0.65, -12, y + 4.93, "XRefc")
     return pins
@@ -484,7 +491,7 @@ def channel(pins, tracks):
         for metal, spans in landings.items():
             merged = []
             for span in sorted(spans):
-                if merged and span[0] <= merged[-1][1]:
+                if merged and span[0] <= merged[-1][1] + 0.3:
                     merged[-1][1] = max(merged[-1][1], span[1])
                 else:
                     merged.append(span)
@@ -508,10 +515,18 @@ def draw():
     for side in "pn":
         gather(steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"]))
         gather(compensation(side, 52.0, 48.0))
-    gather(loads(51.0))
+    found, straps = loads(51.0)
+    gather(found)
     followers_at = 61.0
     found = followers(followers_at)
-    gather({net: found[net] for net in ("midp", "midn")})
+
+    # base resistors tap the load straps in the middle on metal5
+    for side, x1, x2 in (("p", -1.2, -0.4), ("n", 0.4, 1.2)):
+        head = found[f"base{side}"]
+        y1, y2 = straps[f"mid{side}"]
+        box("Metal5", min(head[0], x1), head[1], max(head[2], x2), head[3])
+        box("Metal5", x1, y1, x2, head[3])
+        stack(x1, y1, x2, y2, "Metal2", "Metal5")
     levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
               "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
     channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
@@ -595,7 +610,7 @@ def draw():
     # vcc on topmetal2: a rail on the axis, a bar across the replica collectors and one over the terminations
     strap = 53.17
     box("TopMetal2", -2, strap, 2, upper + 36.5)
-    for x in (-27, -21, 0, 21, 27):
+    for x in (-27, -21, 21, 27):
         stack(x - 2, strap, x + 2, strap + 2.0, "Metal2", "TopMetal2")
     box("TopMetal2", -29.5, strap, 29.5, strap + 2.11)
     stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
