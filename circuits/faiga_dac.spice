@@ -32,9 +32,43 @@ XMg0bp g0 g0b vcc vcc sg13_hv_pmos w=2u l=0.4u
 XMpa iref_dac iref_dac vcc vcc sg13_hv_pmos w=10u l=1u ; 100 uA diode
 XMpb nb iref_dac vcc vcc sg13_hv_pmos w=10u l=1u
 XQc nb nb na gnd npn13G2 Nx=1 ; two vbe for the cascode gate
-XQa na na gnd gnd npn13G2 Nx=2
-XQba nc na nptat gnd npn13G2 Nx=8 ; 8:1 area for vt ln 32 at 25 uA
-XQbb nc na nptat gnd npn13G2 Nx=8
+* each hbt instance draws its own area error, so the core is built from unit devices
+XQa1 na na gnd gnd npn13G2 Nx=1
+XQa2 na na gnd gnd npn13G2 Nx=1
+XQa3 na na gnd gnd npn13G2 Nx=1
+XQa4 na na gnd gnd npn13G2 Nx=1
+XQb1 nc na nptat gnd npn13G2 Nx=1 ; 8:1 area for vt ln 32 at 25 uA
+XQb2 nc na nptat gnd npn13G2 Nx=1
+XQb3 nc na nptat gnd npn13G2 Nx=1
+XQb4 nc na nptat gnd npn13G2 Nx=1
+XQb5 nc na nptat gnd npn13G2 Nx=1
+XQb6 nc na nptat gnd npn13G2 Nx=1
+XQb7 nc na nptat gnd npn13G2 Nx=1
+XQb8 nc na nptat gnd npn13G2 Nx=1
+XQb9 nc na nptat gnd npn13G2 Nx=1
+XQb10 nc na nptat gnd npn13G2 Nx=1
+XQb11 nc na nptat gnd npn13G2 Nx=1
+XQb12 nc na nptat gnd npn13G2 Nx=1
+XQb13 nc na nptat gnd npn13G2 Nx=1
+XQb14 nc na nptat gnd npn13G2 Nx=1
+XQb15 nc na nptat gnd npn13G2 Nx=1
+XQb16 nc na nptat gnd npn13G2 Nx=1
+XQb17 nc na nptat gnd npn13G2 Nx=1
+XQb18 nc na nptat gnd npn13G2 Nx=1
+XQb19 nc na nptat gnd npn13G2 Nx=1
+XQb20 nc na nptat gnd npn13G2 Nx=1
+XQb21 nc na nptat gnd npn13G2 Nx=1
+XQb22 nc na nptat gnd npn13G2 Nx=1
+XQb23 nc na nptat gnd npn13G2 Nx=1
+XQb24 nc na nptat gnd npn13G2 Nx=1
+XQb25 nc na nptat gnd npn13G2 Nx=1
+XQb26 nc na nptat gnd npn13G2 Nx=1
+XQb27 nc na nptat gnd npn13G2 Nx=1
+XQb28 nc na nptat gnd npn13G2 Nx=1
+XQb29 nc na nptat gnd npn13G2 Nx=1
+XQb30 nc na nptat gnd npn13G2 Nx=1
+XQb31 nc na nptat gnd npn13G2 Nx=1
+XQb32 nc na nptat gnd npn13G2 Nx=1
 XMcc vpp nb nc gnd sg13_hv_nmos w=10u l=0.5u ; holds qb near 0.8 V vce
 XRptat nptat gnd gnd rppd w=2u l=26u ; about 3.6 kohm, wide for matching
 XMpc vpp vpp vcc vcc sg13_hv_pmos w=10u l=2u ; sets every unit, sized for matching and wake-up
