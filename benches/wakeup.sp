@@ -11,7 +11,7 @@ vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 1g)
 set num_threads=1
 save outp outn
 
-* about 200 mVppd at the output once awake
+* about 400 mVppd at the output once awake
 foreach code 31 16 0
   alterparam code=$code
   alterparam asleep=0

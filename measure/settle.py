@@ -22,12 +22,17 @@ def envelope(time, signal, tone, start):
     return np.array(ends), np.array(amplitudes)
 
 
-def settle_time(time, signal, tone, release, tolerance_db=0.5, final_periods=10):
-    """Time from release until the amplitude stays within tolerance of its final value."""
-    ends, amplitudes = envelope(time, signal, tone, release)
+def final_amplitude(amplitudes, final_periods):
     final = amplitudes[-final_periods:].mean()
     if final <= 0:
         raise ValueError("no output amplitude at the end")
+    return final
+
+
+def settle_time(time, signal, tone, release, tolerance_db=0.5, final_periods=10):
+    """Time from release until the amplitude stays within tolerance of its final value."""
+    ends, amplitudes = envelope(time, signal, tone, release)
+    final = final_amplitude(amplitudes, final_periods)
     with np.errstate(divide="ignore"):
         error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / final))
     outside = np.nonzero(error_db > tolerance_db)[0]
@@ -40,6 +45,16 @@ def settle_time(time, signal, tone, release, tolerance_db=0.5, final_periods=10)
     return float(settle), float(final)
 
 
+def overshoot(time, signal, tone, release, final_periods=10):
+    """Largest period amplitude before the final window over the final amplitude, in dB."""
+    _, amplitudes = envelope(time, signal, tone, release)
+    final = final_amplitude(amplitudes, final_periods)
+    largest = amplitudes[:-final_periods].max()
+    if largest <= 0:
+        raise ValueError("no output amplitude after the release")
+    return float(20 * np.log10(largest / final))
+
+
 def figures(folder, tone, release, codes=("top", "mid", "bottom")):
     result = {}
     for code in codes:
@@ -47,7 +62,9 @@ def figures(folder, tone, release, codes=("top", "mid", "bottom")):
         settle, final = settle_time(time, output, tone, release)
         result[f"settle_{code}_ns"] = settle * 1e9
         result[f"final_{code}_mvpp"] = final * 1e3
+        result[f"overshoot_{code}_db"] = overshoot(time, output, tone, release)
     result["settle_ns"] = max(result[f"settle_{code}_ns"] for code in codes)
+    result["overshoot_db"] = max(result[f"overshoot_{code}_db"] for code in codes)
     return result
 
 
