@@ -76,6 +76,18 @@ XMpd vbd vpp vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ; 4 x the ptat branch
 XMnd vbd vbd gnd gnd sg13_hv_nmos w=10u l=1u ng=2 ; one unit
 XCbd vbd gnd cap_cmim w=10u l=10u
 
+* wake-up order
+* the tail rail is held low until the units carry about two thirds of their final current, so
+* the control difference is in place before any tail conducts
+XMrp det vpp vcc vcc sg13_hv_pmos w=7u l=2u
+XMrn det vbd gnd gnd sg13_hv_nmos w=2.5u l=1u ; a quarter unit
+XMrpd det pdb vcc vcc sg13_hv_pmos w=1u l=0.4u
+XMh1n rdy det gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMh1p rdy det vcc vcc sg13_hv_pmos w=2u l=0.4u
+XMh2n hold rdy gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMh2p hold rdy vcc vcc sg13_hv_pmos w=2u l=0.4u
+XMhold vbn hold gnd gnd sg13_hv_nmos w=20u l=0.45u ; sinks the bias boost
+
 * power-down clamps
 XMoffa iref_dac pdb vcc vcc sg13_hv_pmos w=2u l=0.4u
 XMoffc vpp pdb vcc vcc sg13_hv_pmos w=2u l=0.4u

@@ -95,7 +95,7 @@ The input common mode must be held by the driving stage in power-down too.
 | control DAC | circuits/faiga_dac.spice | vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl |
 | top level | circuits/faiga.spice | vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref |
 
-The control DAC makes both cascode control voltages from one ladder top, so that only the code current and a PTAT offset separate vctrl from vcas. For this reason vcas comes from the DAC and not from the bias mirror. The bias mirror drives vbn through a 0.5 mA boost mirror and grounds every sink gate in power-down.
+The control DAC makes both cascode control voltages from one ladder top, so that only the code current and a PTAT offset separate vctrl from vcas. For this reason vcas comes from the DAC and not from the bias mirror. The bias mirror drives vbn through a 0.5 mA boost mirror and grounds every sink gate in power-down. After a release from power-down the DAC holds vbn low until its unit current has reached about two thirds of its final value, so the control difference is in place before any tail conducts and the gain approaches its final value from below.
 
 ## Benches and measurements
 
@@ -107,7 +107,7 @@ Each row's bench is a plain ngspice deck in `benches/` that drives the macro thr
 | ac | AC from 10 MHz at codes 31, 16, 0 | gain, bandwidth, group-delay variation |
 | noise | .noise at code 31, source resistors noiseless | vn_in_nv (source EMF), vn_pin_nv |
 | thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
-| wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest |
+| wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest, and overshoot_db, the largest amplitude over final |
 | supply | transient on, then power-down | p_on_mw, i_pd_ua |
 | stress | transient through power-up, 0.64 Vppd input at codes 31 and 0, power-down and wake-up | vce_max_v |
 | sp | 4-port .sp at all 32 codes | mu_min |
