@@ -3,8 +3,9 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 BLOCKS := input_buffer gain_cell output_stage bias_dac
+CROSSINGS := slow_cold_vmax fast_hot_vmin slow_rbcs_cold slow_rbcs_hot fast_rwcs_cold fast_rwcs_hot
 
-.PHONY: all typical test signoff blocks corners pattern plots clean
+.PHONY: all typical test signoff blocks corners crossings pattern plots clean
 
 all: test signoff
 
@@ -33,6 +34,13 @@ blocks:
 corners:
 	for corner in $(CORNERS); do for block in $(BLOCKS); do \
 	  echo "$$block $$corner"; scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; done
+
+crossings: $(VENV)/done
+	for corner in $(CROSSINGS); do \
+	  for block in $(BLOCKS); do echo "$$block $$corner"; \
+	    scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; \
+	  for bench in ac thd; do echo "$$bench $$corner"; \
+	    scripts/run_block.sh benches/$$bench.sp $$corner measure.$$bench || exit 1; done; done
 
 plots: $(VENV)/done
 	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "schematic, tt, signoff run"

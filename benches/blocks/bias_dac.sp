@@ -25,10 +25,26 @@ foreach c 0 1 8 16 30 31
   let dv = 1000*(v(vctrl)-v(vcas))
   echo "dv_code{$c}_mv = $&dv"
 end
-echo "vcas = $&v(vcas)"
-echo "vcas2 = $&v(vcas2)"
+
+* levels at code 31, where the largest unit drains to vctrl
+let vcc_drop_vcas = v(vcc)-v(vcas)
+let vcc_drop_vcas2 = v(vcc)-v(vcas2)
+let vce_qb = v(xdac.nc)-v(xdac.nptat)
+let vbc_qb = v(xdac.na)-v(xdac.nc)
+let vds_cascode_mcc = v(xdac.vpp)-v(xdac.nc)
+let vds_unit_min = v(xdac.n4)
+let vds_ladder_sink = v(xdac.top)
+let i_unit_ua = 1e6*@n.xdac.xmnd.nsg13_hv_nmos[ids]
+echo "vcas_below_vcc = $&vcc_drop_vcas"
+echo "vcas2_below_vcc = $&vcc_drop_vcas2"
 echo "vbn = $&v(vbn)"
 echo "vptat = $&v(xdac.nptat)"
-echo "vqb_ce = $&v(xdac.nc)"
+echo "vce_qb = $&vce_qb"
+echo "vbc_qb = $&vbc_qb"
+echo "vds_mcc = $&vds_cascode_mcc"
+echo "vds_unit_min = $&vds_unit_min"
+echo "vds_ladder_sink = $&vds_ladder_sink"
+echo "i_unit_ua = $&i_unit_ua"
+echo "hold_v = $&v(xdac.hold)"
 .endc
 .end

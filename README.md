@@ -67,7 +67,7 @@ make typical
 make test
 ```
 
-`make signoff` runs every row at every corner, the mismatch samples and the planted fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make plots` redraws the datasheet plots from the last sign-off run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in `signoff/`.
+`make signoff` runs every row at every corner, the mismatch samples and the planted fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in `signoff/`.
 
 A clean-clone run of `.ci/run` with an empty HOME took 404 s on an 8-core machine on 2026-12-20 (Python packages, tests and the whole sign-off run). The sign-off run used 43 CPU-minutes, so a 2-core machine needs about 25 minutes. The run ended in `SIGNOFF OPEN`, with model_gain and gain_bottom_mismatch on the pending list.
 
