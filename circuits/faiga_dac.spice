@@ -69,7 +69,7 @@ XQb29 nc na nptat gnd npn13G2 Nx=1
 XQb30 nc na nptat gnd npn13G2 Nx=1
 XQb31 nc na nptat gnd npn13G2 Nx=1
 XQb32 nc na nptat gnd npn13G2 Nx=1
-XMcc vpp nb nc gnd sg13_hv_nmos w=10u l=0.5u ; holds qb near 0.8 V vce
+XMcc vpp nb nc gnd sg13_hv_nmos w=10u l=0.5u ; holds the ptat devices near 0.6 V vce
 XRptat nptat gnd gnd rppd w=2u l=26u ; about 3.6 kohm, wide for matching
 XMpc vpp vpp vcc vcc sg13_hv_pmos w=10u l=2u ; sets every unit, sized for matching and wake-up
 XMpd vbd vpp vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ; 4 x the ptat branch
