@@ -3,10 +3,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 BLOCKS := input_buffer gain_cell output_stage bias_dac
+CROSSINGS := slow_cold_vmax fast_hot_vmin slow_rbcs_cold slow_rbcs_hot fast_rwcs_cold fast_rwcs_hot
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all typical test signoff blocks corners pattern plots layout clean
+.PHONY: all typical test signoff blocks corners crossings pattern plots layout clean
 
 all: test signoff
 
@@ -41,6 +42,13 @@ blocks:
 corners:
 	for corner in $(CORNERS); do for block in $(BLOCKS); do \
 	  echo "$$block $$corner"; scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; done
+
+crossings: $(VENV)/done
+	for corner in $(CROSSINGS); do \
+	  for block in $(BLOCKS); do echo "$$block $$corner"; \
+	    scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; \
+	  for bench in ac thd; do echo "$$bench $$corner"; \
+	    scripts/run_block.sh benches/$$bench.sp $$corner measure.$$bench || exit 1; done; done
 
 plots: $(VENV)/done
 	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "schematic, tt, signoff run"

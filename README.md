@@ -67,7 +67,7 @@ make typical
 make test
 ```
 
-`make signoff` runs every row at every corner, the mismatch samples and the planted fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make plots` redraws the datasheet plots from the last sign-off run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in `signoff/`.
+`make signoff` runs every row at every corner, the mismatch samples and the planted fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in `signoff/`.
 
 A clean-clone run of `.ci/run` with an empty HOME took 404 s on an 8-core machine on 2026-12-20 (Python packages, tests and the whole sign-off run). The sign-off run used 43 CPU-minutes, so a 2-core machine needs about 25 minutes. The run ended in `SIGNOFF OPEN`, with model_gain and gain_bottom_mismatch on the pending list.
 
@@ -95,7 +95,7 @@ The input common mode must be held by the driving stage in power-down too.
 | control DAC | circuits/faiga_dac.spice | vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl |
 | top level | circuits/faiga.spice | vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref |
 
-The control DAC makes both cascode control voltages from one ladder top, so that only the code current and a PTAT offset separate vctrl from vcas. For this reason vcas comes from the DAC and not from the bias mirror. The bias mirror drives vbn through a 0.5 mA boost mirror and grounds every sink gate in power-down.
+The control DAC makes both cascode control voltages from one ladder top, so that only the code current and a PTAT offset separate vctrl from vcas. For this reason vcas comes from the DAC and not from the bias mirror. The bias mirror drives vbn through a 0.5 mA boost mirror and grounds every sink gate in power-down. After a release from power-down the DAC holds vbn low until its unit current has reached about two thirds of its final value, so the control difference is in place before any tail conducts and the gain approaches its final value from below.
 
 ## Benches and measurements
 
@@ -107,7 +107,7 @@ Each row's bench is a plain ngspice deck in `benches/` that drives the macro thr
 | ac | AC from 10 MHz and a small-signal step response at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 3 GHz, AC above), overlap of the two over 2 to 3 GHz |
 | noise | .noise at code 31, source resistors noiseless | vn_in_nv (source EMF), vn_pin_nv |
 | thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
-| wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest |
+| wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest, and overshoot_db, the largest amplitude over final |
 | supply | transient on, then power-down | p_on_mw, i_pd_ua |
 | stress | transient through power-up, 0.64 Vppd input at codes 31 and 0, power-down and wake-up | vce_max_v |
 | sp | 4-port .sp at all 32 codes | mu_min |
