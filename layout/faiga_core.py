@@ -177,7 +177,7 @@ def base_up(device, side, top_y, width=1.0):
     x = device.b[0] - 1.4 - width if side == "left" else device.b[2] + 0.6
     box("Metal1", min(x, device.b[0]), device.b[1], max(x + width, device.b[2]), device.b[3])
     box("Metal1", x, device.b[1], x + width, top_y)
-    stack(x, top_y - 1.4, x + width, top_y, "Metal1", "Metal3")
+    stack(x, top_y - 2.0, x + width, top_y, "Metal1", "Metal3")
     return x + width / 2
 
 
@@ -253,7 +253,7 @@ def gain_pair(y):
             "bufn": [], "bufp": [(row[0].left + 0.5, levels["bufp"], 0.5), (row[-1].right - 0.5, levels["bufp"], 0.5)]}
     for device, side, base_side in zip(row, "pnnp", ("left", "right", "left", "right")):
         pins["emp" if side == "n" else "emn"].append((collector_up(device, y + 6), y + 6, 1.0))
-        pins["bufn" if side == "n" else "bufp"].append((base_up(device, base_side, y + 6), y + 6, 0.5))
+        pins["bufn" if side == "n" else "bufp"].append((base_up(device, base_side, y + 6, width=1.4), y + 6, 0.7))
     channel(pins, {net: (level, 0.5, 0.5 if net.startswith("em") else 0.6) for net, level in levels.items()})
     tracks = levels
     return row, tracks, gates
@@ -328,43 +328,43 @@ def compensation(side, y, bottom_y):
 
 
 def loads(y):
-    """Load and steering-collector resistors interdigitated in one row between dummies, vcc on top.
-    The two halves of each load meet on a Metal2 strap under their heads, where the follower's base
-    resistor taps it, so that little wire lies between a load and the follower."""
+    """Load and steering-collector resistors interdigitated in one row between dummies. Their vcc heads
+    face down onto a Metal2 strap; their signal heads face up, where the two halves of each load meet
+    on a Metal2 strap that the follower's base resistor taps from above."""
     kinds = ["dummy", "stp", "stn", "midp", "midn", "midn", "midp", "stn", "stp", "dummy"]
     names = ["dummy", "XRSp1", "XRSn1", "XRLp1", "XRLn1", "XRLn2", "XRLp2", "XRSn2", "XRSp2", "dummy"]
     lengths = {"mid": 1.66, "st": 2.04, "dummy": 2.04}
-    top_bar = y + max(lengths.values()) + 0.13
-    bottom = y - 3.43
-    straps = {"midp": (bottom, bottom + 1.3), "midn": (bottom + 1.6, bottom + 2.9)}
+    top_bar = y + max(lengths.values()) + 0.43
+    supply = (y - 1.43, y - 0.13)
+    straps = {"midn": (top_bar + 0.1, top_bar + 1.4), "midp": (top_bar + 2.4, top_bar + 3.7)}
     pins = {}
     for index, (kind, name) in enumerate(zip(kinds, names)):
         x = -29.5 + 6 * index
         length = lengths["dummy" if kind == "dummy" else kind[:-1]]
         segment = Resistor(5, length, x, y, name)
-        box("Metal1", x + 0.02, segment.high[1], x + 4.98, top_bar + 0.3)
-        stack(x + 0.5, top_bar, x + 4.5, top_bar + 0.3, "Metal1", "Metal2")
+        box("Metal1", x + 0.02, supply[0], x + 4.98, segment.low[3])
+        stack(x + 0.5, supply[0], x + 4.5, supply[1], "Metal1", "Metal2")
         if kind == "dummy":
-            stack(x + 0.5, segment.low[1], x + 4.5, segment.low[3], "Metal1", "Metal2")
-            box("Metal2", x + 0.5, segment.low[1], x + 1.5, top_bar + 1.5)
+            stack(x + 0.5, segment.high[1], x + 4.5, segment.high[3], "Metal1", "Metal2")
+            box("Metal2", x + 0.5, supply[0], x + 1.5, segment.high[3])
             continue
-        box("Metal1", x + 0.02, bottom, x + 4.98, segment.low[3])
+        box("Metal1", x + 0.02, segment.high[1], x + 4.98, straps["midn" if kind == "midn" else "midp"][1])
         if kind in straps:
             stack(x + 0.5, straps[kind][0], x + 4.5, straps[kind][1], "Metal1", "Metal2")
             continue
-        stack(x + 0.5, bottom, x + 4.5, segment.low[3], "Metal1", "Metal3")
+        stack(x + 0.5, segment.high[1], x + 4.5, straps["midp"][1], "Metal1", "Metal3")
         if name == "XRSp2":
-            stack(x + 2.0, bottom, x + 3.0, segment.low[3], "Metal3", "Metal5")
-            pins.setdefault(kind, []).append((x + 2.5, bottom + 0.01, 0.5, "Metal5"))
+            stack(x + 2.0, segment.high[1], x + 3.0, straps["midp"][1], "Metal3", "Metal5")
+            pins.setdefault(kind, []).append((x + 2.5, segment.high[1] + 0.01, 0.5, "Metal5"))
         else:
-            pins.setdefault(kind, []).append((x + 2.5, bottom + 0.01, 0.8))
-    for net, (x1, x2, riser) in {"midp": (-11.0, 11.0, -9.0), "midn": (-5.0, 5.0, 3.0)}.items():
+            pins.setdefault(kind, []).append((x + 2.5, segment.high[1] + 0.01, 0.8))
+    for net, (x1, x2, riser) in {"midp": (-11.0, 11.0, -10.2), "midn": (-5.0, 5.0, -3.4)}.items():
         y1, y2 = straps[net]
         box("Metal2", x1, y1, x2, y2)
         stack(riser - 0.8, y1, riser + 0.8, y2, "Metal2", "Metal3")
         pins[net] = [(riser, y1 + 0.01, 0.8)]
-    box("Metal2", -29.5, top_bar, 29.5, top_bar + 1.5)
-    return pins, straps
+    box("Metal2", -29.5, supply[0], 29.5, supply[1])
+    return pins, straps, supply
 
 
 def cml_row(y, names, nets, segments, caps):
@@ -417,9 +417,10 @@ def followers(y):
         device = Hbt(10, x, y, f"XQef{side}")
         base = Resistor(24, 0.65, device.b[0] if side == "p" else device.b[2] - 24, y - 5.1, f"XRbs{side}")
         box("Metal1", device.b[0] + 0.5, base.high[1], device.b[2] - 0.5, device.b[3])
-        inner = base.low[2] - 2 if side == "p" else base.low[0]
-        stack(inner, base.low[1], inner + 2, base.low[3] + 0.5, "Metal1", "Metal5")
-        pins[f"base{side}"] = (inner, base.low[1], inner + 2, base.low[3] + 0.5)
+        tap = (base.low[2] - 12.5, base.low[2] - 0.5) if side == "p" else (base.low[0] + 0.5, base.low[0] + 12.5)
+        box("Metal1", tap[0], base.low[1] - 0.55, tap[1], base.low[3])
+        stack(tap[0], base.low[1] - 0.55, tap[1], base.low[3], "Metal1", "Metal3")
+        pins[f"base{side}"] = (tap[0], base.low[1] - 0.55, tap[1], base.low[3])
         collector = -14.5 if side == "p" else 11.5
         box("Metal1", collector, device.c[1], collector + 3, y + 4.8)
         pins[f"ef{side}"] = device
@@ -515,18 +516,19 @@ def draw():
     for side in "pn":
         gather(steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"]))
         gather(compensation(side, 52.0, 48.0))
-    found, straps = loads(51.0)
+    found, straps, supply = loads(48.0)
     gather(found)
     followers_at = 61.0
     found = followers(followers_at)
 
-    # base resistors tap the load straps in the middle on metal5
-    for side, x1, x2 in (("p", -1.2, -0.4), ("n", 0.4, 1.2)):
+    # base resistors tap the load straps in the middle on metal3
+    for side, x1, x2 in (("p", -6.3, -3.3), ("n", 1.0, 4.0)):
         head = found[f"base{side}"]
         y1, y2 = straps[f"mid{side}"]
-        box("Metal5", min(head[0], x1), head[1], max(head[2], x2), head[3])
-        box("Metal5", x1, y1, x2, head[3])
-        stack(x1, y1, x2, y2, "Metal2", "Metal5")
+        box("Metal3", min(head[0], x1), head[1], max(head[2], x2), head[3])
+        box("Metal3", x1, y1, x2, head[3])
+        stack(x1, y1, x2, y2, "Metal2", "Metal3")
+    replica_collector = (52.0 + 3.78 - 0.5, 52.0 + 3.78 + 1.8)
     levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
               "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
     channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
@@ -607,20 +609,20 @@ def draw():
             stack(x, min(y1, y2 - 2.4), x + 5, y2, "TopMetal1", "TopMetal2")
     label("Metal1", "gnd", -105, -39.5)
 
-    # vcc on topmetal2: a rail on the axis, a bar across the replica collectors and one over the terminations
-    strap = 53.17
-    box("TopMetal2", -2, strap, 2, upper + 36.5)
-    for x in (-27, -21, 21, 27):
-        stack(x - 2, strap, x + 2, strap + 2.0, "Metal2", "TopMetal2")
-    box("TopMetal2", -29.5, strap, 29.5, strap + 2.11)
+    # vcc on topmetal2: a rail on the axis, bars over the load strap, the replica collectors and the terminations
+    strap = supply[0]
+    box("TopMetal2", -2, strap + 0.3, 2, upper + 36.5)
+    for x in (-27, 0, 27):
+        stack(x - 2, strap + 0.3, x + 2, strap + 2.3, "Metal2", "TopMetal2")
+    box("TopMetal2", -29.5, strap + 0.3, 29.5, strap + 2.3)
     stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
     for q7x in (-60.975, 60.975):
-        stack(q7x - 2, strap + 2.11, q7x + 2, strap + 4.41, "Metal1", "TopMetal2")
-    box("TopMetal2", -62.975, strap + 2.11, 62.975, strap + 4.41)
+        stack(q7x - 2, replica_collector[0], q7x + 2, replica_collector[1], "Metal1", "TopMetal2")
+    box("TopMetal2", -62.975, replica_collector[0], 62.975, replica_collector[1])
     for x in (-14.525, 14.525):
         stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
-    label("Metal2", "vcc", 0, strap + 0.75)
+    label("Metal2", "vcc", 0, strap + 0.65)
 
     # ports on the channel tracks
     ports = {"bufp": (-47, low_tracks["bufp"]), "bufn": (0, low_tracks["bufn"]),
