@@ -44,11 +44,12 @@ corners:
 	  echo "$$block $$corner"; scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; done
 
 crossings: $(VENV)/done
-	for corner in $(CROSSINGS); do \
+	failed=; for corner in $(CROSSINGS); do \
 	  for block in $(BLOCKS); do echo "$$block $$corner"; \
-	    scripts/run_block.sh benches/blocks/$$block.sp $$corner || exit 1; done; \
+	    scripts/run_block.sh benches/blocks/$$block.sp $$corner || failed="$$failed $$block/$$corner"; done; \
 	  for bench in ac thd; do echo "$$bench $$corner"; \
-	    scripts/run_block.sh benches/$$bench.sp $$corner measure.$$bench || exit 1; done; done
+	    scripts/run_block.sh benches/$$bench.sp $$corner measure.$$bench || failed="$$failed $$bench/$$corner"; done; done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 plots: $(VENV)/done
 	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "schematic, tt, signoff run"

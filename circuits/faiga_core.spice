@@ -50,12 +50,12 @@ XQ6f stp vctrl emp gnd npn13G2 Nx=5
 * otherwise lowers the gain below 30 MHz by 0.64 dB at the bottom code. AC shows
 * that term inverted, so the value is set on a transient step response.
 * The soft saturation they cause at current peaks also offsets the pair's compression
-* at the bottom codes. Bottom-code THD collapses above about 90 ohm and loses 3 dB
-* at fast_hot below 50 ohm.
-XRSn1 vcc stn gnd rppd w=5u l=2.04u    ; 60 ohm a side, halves interdigitated
-XRSn2 vcc stn gnd rppd w=5u l=2.04u
-XRSp1 vcc stp gnd rppd w=5u l=2.04u
-XRSp2 vcc stp gnd rppd w=5u l=2.04u
+* at the bottom code, in a narrow window: at 60 ohm the bottom-code THD reaches
+* -30 dBc at the fast, hot, low-supply crossing, at 75 ohm it collapses with wcs resistors.
+XRSn1 vcc stn gnd rppd w=5u l=2.345u    ; 68 ohm a side, halves interdigitated
+XRSn2 vcc stn gnd rppd w=5u l=2.345u
+XRSp1 vcc stp gnd rppd w=5u l=2.345u
+XRSp2 vcc stp gnd rppd w=5u l=2.345u
 
 * common-mode compensation
 * Each output has its own replica pair and sink. A shared emitter node lets the output

@@ -333,7 +333,7 @@ def loads(y):
     on a Metal2 strap that the follower's base resistor taps from above."""
     kinds = ["dummy", "stp", "stn", "midp", "midn", "midn", "midp", "stn", "stp", "dummy"]
     names = ["dummy", "XRSp1", "XRSn1", "XRLp1", "XRLn1", "XRLn2", "XRLp2", "XRSn2", "XRSp2", "dummy"]
-    lengths = {"mid": 1.66, "st": 2.04, "dummy": 2.04}
+    lengths = {"mid": 1.66, "st": 2.345, "dummy": 2.345}
     top_bar = y + max(lengths.values()) + 0.43
     supply = (y - 1.43, y - 0.13)
     straps = {"midn": (top_bar + 0.1, top_bar + 1.4), "midp": (top_bar + 2.4, top_bar + 3.7)}

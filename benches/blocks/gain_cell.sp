@@ -2,7 +2,10 @@ gain cell block bench, inside the core with the output stage as its load
 .include circuits/faiga_core.spice
 
 .param dv=-0.2 vid=0.22 fin=2g vstep=0
-.option warn=1
+
+* At the fast, wcs-passive, hot crossing the operating point diverges through the
+* thermal nodes with the default gmin; 1e-10 S lies far below every node's conductance.
+.option warn=1 gmin=1e-10
 
 * supply and sink reference
 Vdd vcc 0 {vdd}
