@@ -51,8 +51,9 @@ crossings: $(VENV)/done
 	    scripts/run_block.sh benches/$$bench.sp $$corner measure.$$bench || failed="$$failed $$bench/$$corner"; done; done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-plots: $(VENV)/done
-	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "schematic, tt, signoff run"
+plots: $(VENV)/done build/gds/faiga_core.gds
+	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "extracted core, tt, signoff run"
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/faiga_core.gds doc/plots/core_layout.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation from the kit's VBIC and PSP cards. Findings DR-1 to DR-10 were folded into the plan. A second reading of the plan and the specification gave cases C-1 to C-4, which were checked against the first whole-circuit runs. Each row names the row of ``signoff/faiga.toml`` or the run that now covers it. Figures quoted here come from ``signoff sim signoff/faiga.toml BENCH --corner tt`` on the schematic unless stated otherwise.
+The plan was reviewed before design work by reading and hand calculation from the kit's VBIC and PSP cards. Findings DR-1 to DR-10 were folded into the plan. A second reading of the plan and the specification gave cases C-1 to C-4, which were checked against the first whole-circuit runs. A review of the first whole-circuit design, run as netlists, gave R-1 to R-4 and DR-11 to DR-15, which were taken up before and while the core was drawn. Each row names the row of ``signoff/faiga.toml`` or the run that now covers it. Figures quoted here come from ``signoff sim signoff/faiga.toml BENCH --corner tt`` on the schematic unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C-2
      - Separate vcas and vctrl ladders, each dropping about 0.4 V, turn a 1% current mismatch into 4 mV of control error, about 1.2 dB at code 0.
      - blocks
-     - Both control nodes hang from one ladder top. Only the PTAT offset (8 units on vcas) and the code current (on vctrl) differ, each on 72 ohm, so no 0.4 V drop is subtracted. The PTAT mirror and unit devices were enlarged. A fixed-seed mismatch run of code-0 gain is a row of its own. It still misses by 0.19 dB in one of 30 samples, because the kit draws each HBT's area with a 10% sigma, and is listed as pending.
+     - Both control nodes hang from one ladder top. Only the PTAT offset (8 units on vcas) and the code current (on vctrl) differ, each on 72 ohm, so no 0.4 V drop is subtracted. A fixed-seed mismatch run of code-0 gain is a row of its own; it is met since R-2.
      - row gain_bottom_mismatch (30 samples)
    * - C-3
      - A wake-up bench at code 31 hides slow settling of the control difference, which matters most at code 0.
@@ -82,3 +82,48 @@ The plan was reviewed before design work by reading and hand calculation from th
      - risks a row
      - The model must add code-dependent output noise from .noise at every code. Not built yet and listed as pending.
      - pending list (model_noise)
+   * - R-1
+     - ngspice 45's AC, .noise and .sp stamp the VBIC self-heating feedback with the wrong sign. On the macro at tt and code 31 the group-delay variation was 2.17 ps by transient and 3.62 ps by AC, and the steering collector resistors had been tuned on AC.
+     - risks a row
+     - The ac bench takes group delay below 3 GHz from a small-signal step response (41 ns at 5 ps) and AC above, and prints their largest difference over 2 to 3 GHz. The low-frequency steps of the gain cell and output stage are taken by transient, and the steering collector resistors were re-chosen on them (60 ohm, then 68 ohm after the crossings). The difference misses 0.1 ps at three corners (0.148 ps at fast_cold), because AC's own thermal error is still that large at 2 GHz; the row is pending with that analysis.
+     - rows gd_top, gd_mid, gd_bottom (step response); gd_overlap (pending)
+   * - R-2
+     - The kit draws each npn13G2 instance's area with its own 10% sigma, so the code-0 gain had 0.87 dB sigma and one of 30 samples reached +0.19 dB.
+     - risks a row
+     - The DAC's PTAT core is split into 4 x Nx = 1 against 32 x Nx = 1, and the cascodes and steering devices into two Nx = 5 each at the same area (0.27 GHz of bandwidth at slow_hot on the schematic). The mismatch row is met on the extracted core.
+     - row gain_bottom_mismatch (30 samples)
+   * - R-3
+     - At code 0 the tails woke before the DAC's PTAT rail, so the gain first rose about 10 to 14 dB above its final value.
+     - minor
+     - The DAC holds vbn low until its units carry about two thirds of their current, so the gain approaches its final value from below. The wakeup bench prints the largest amplitude after release over the final one.
+     - wakeup.overshoot_db (printed, no row); row wakeup
+   * - R-4
+     - Unpinned Python packages could change a figure between two runs of one revision.
+     - minor
+     - requirements.txt pins every package that CI installs.
+     - CI install
+   * - DR-11
+     - The first wire budget left the top-code bandwidth at 19.9 GHz at slow_hot.
+     - risks a row
+     - The tighter budget was added to the schematic as capacitors (benches/blocks/wire_budget.sp) and gave 20.99 and 20.96 GHz at the top and middle codes at slow_hot with the split devices. The drawn core exceeds the budget on the load nets (about 30 fF against 16 fF) because their wiring is kept near 0.5 ohm; the gain cell's CE was raised to 280 fF a side to hold the bandwidth, and the extracted core gives 21.2 GHz (core_bw_top) at slow_hot. The layout notes list the extracted capacitance against the budget.
+     - rows bw_top, bw_mid, bw_bottom, core_bw_top; wire_* stretch rows of the core configuration
+   * - DR-12
+     - A control difference taken from the DAC alone misses the core's base current on the vctrl leg, so the model would miss by 0.8 to 1.5 dB with no fault planted.
+     - blocks
+     - The model is to take the control difference at the core's pins from one DC run of bias mirror, DAC and core. The model is not built yet.
+     - row model_gain (pending)
+   * - DR-13
+     - Splitting only the cascode and steering devices leaves the DAC's PTAT core, a third of the code-0 gain spread, and costs bandwidth for every extra instance.
+     - risks a row
+     - As R-2: the PTAT core split into unit devices, the cascode and steering devices two ways only.
+     - row gain_bottom_mismatch; rows bw_* at slow_hot
+   * - DR-14
+     - The model was to take the wakeup bench's settling time, but benches share no results.
+     - blocks
+     - The model bench is to run its own wake-up transient of bias mirror, DAC and core. The model is not built yet.
+     - row model_gain (pending), model on the pending list
+   * - DR-15
+     - A step response at 0.5 ps over 41 ns costs about 4 minutes a run, and a planted fault on the ac bench would rerun it at five corners.
+     - minor
+     - The step response runs at 5 ps with trapezoidal integration (within 0.02 ps of a 1 ps run below 3 GHz) and is spliced onto AC above 3 GHz. The planted circuit fault wires the core's vctrl pin to vcas at the top level and fails function_tt, which runs at tt alone.
+     - CI time in the README; the fault entry of signoff/faiga.toml

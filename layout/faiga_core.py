@@ -212,12 +212,12 @@ def gain_pair(y):
         suffix = f"{side}{1 + number // 2}"
         segment = Resistor(7, 0.75, centre - 3.5, y - 12.51, f"XRE{suffix}")
 
-        # emitter strap onto the segment head, and the tail head onto the tail strap
+        # emitter and tail heads
         box("Metal2", centre - 3, segment.high[1], centre + 3, device.e[1] + 0.3)
         stack(centre - 3.4, segment.high[1], centre + 3.4, segment.high[3] + 1.2, "Metal1", "Metal2")
         stack(centre - 3.4, tail_low + 0.2, centre + 3.4, segment.low[3], "Metal1", "Metal2")
 
-        # emitter up to the ce top plate through topmetal2, and across to the other device of its side
+        # ce top plate through topmetal2, link to the other device of the side
         stack(centre - 2, y - 10.98, centre + 2, y - 6.98, "Metal2", "TopMetal2")
         link = "Metal3" if side == "p" else "Metal4"
         box(link, centre - 2, y - 7.5, centre + 2, y - 5.93)
@@ -227,7 +227,7 @@ def gain_pair(y):
         box("TopMetal2", centre - 3, cap_top - 7.5, centre + 3, cap_top - 1.5)
         cuts("TopVia2", centre - 2.5, cap_top - 7, centre + 2.5, cap_top - 2, 0.9, 1.96)
 
-        # bottom plate to the tail strap
+        # ce bottom plate to the tail
         stack(centre + 4.6, tail_low, centre + 7.2, tail_high, "Metal2", "Metal5")
         box("Metal5", centre + 4, cap_top - 0.65, centre + 7.2, tail_high)
     for side, metal in (("p", "Metal3"), ("n", "Metal4")):
@@ -235,7 +235,7 @@ def gain_pair(y):
         box(metal, min(ends) - 2, y - 6.33, max(ends) + 2, y - 5.93)
     box("Metal2", row[0].left, tail_low, row[-1].right, tail_high)
 
-    # tail sink in two halves, sources to a tap strip below
+    # tail sink in two halves
     sink_y = tail_low - 22.5
     gates = []
     tap(-41.0, sink_y - 3.0, 41.0, sink_y - 2.0)
@@ -247,7 +247,7 @@ def gain_pair(y):
         stack(*sink.gate, "Metal1", "Metal4")
         gates.append(sink.gate)
 
-    # collectors and bases up to the channel tracks; the emitter tracks run on to the steering risers
+    # collectors and bases to the channel
     levels = {"emp": y + 8.5, "bufn": y + 10.3, "bufp": y + 11.9, "emn": y + 13.7}
     pins = {"emp": [(-STEERING_RISER, levels["emp"], 1.0)], "emn": [(STEERING_RISER, levels["emn"], 1.0)],
             "bufn": [], "bufp": [(row[0].left + 0.5, levels["bufp"], 0.5), (row[-1].right - 0.5, levels["bufp"], 0.5)]}
@@ -260,7 +260,7 @@ def gain_pair(y):
 
 def steering(side, y, top_y, emitter_track):
     """Two rows a side, each one cascode beside three steering devices. Each collector rises on a
-    Metal3 column to the channel, and the emitters meet on a Metal4 plane fed by the pair collector."""
+    Metal3 column to the channel, and the emitters meet on a Metal5 plane fed by the pair collector."""
     x0, order = (-60.2, "sssc") if side == "p" else (2.0, "csss")
     outer, inner = ("left", "right") if side == "p" else ("right", "left")
     cascodes = ["XQ4a", "XQ4b"] if side == "p" else ["XQ3a", "XQ3b"]
@@ -289,7 +289,7 @@ def steering(side, y, top_y, emitter_track):
         box("Metal3", centre - half, device.top + 0.2, centre + half, top_y)
         pins.setdefault(f"mid{side}" if kind == "c" else f"st{side}", []).append((centre, top_y, half))
 
-    # emitter plane on metal5, slotted over the collector columns so that they couple little to it
+    # emitter plane, slotted over the collector columns to keep them off it
     plane = db.Region(db.DBox(rows[0][0].left, y - 3.6, rows[0][-1].right, rows[1][0].top + 0.1).to_itype(layout.dbu))
     for x, _, half in pins[f"mid{side}"] + pins[f"st{side}"]:
         plane -= db.Region(db.DBox(x - half - 1.0, rows[0][0].top, x + half + 1.0, rows[1][0].top + 0.1).to_itype(layout.dbu))
@@ -312,13 +312,13 @@ def compensation(side, y, bottom_y):
         stack(x - 0.4, bottom_y, x + 0.4, bottom_y + 1, "Metal1", "Metal3")
         pins[net] = [(x, bottom_y + 1, 0.4)]
 
-    # q8 collector up into a tab away from q7, then down over the device on metal3
+    # q8 collector, up and back down over the device
     left = q8.x + 14.5 if side == "p" else q8.x - 0.9
     box("Metal1", left, q8.c[1], left + 1.2, q8.top + 2.0)
     stack(left, q8.top + 0.2, left + 1.2, q8.top + 2.0, "Metal1", "Metal3")
     pins[f"mid{side}"] = [(left + 0.6, q8.top + 2.0, 0.3)]
 
-    # shared emitter up to the sink, q7 collector up to vcc
+    # shared emitter and q7 collector
     junction = (q7.right + q8.left) / 2 if side == "p" else (q8.right + q7.left) / 2
     stack(junction - 2, q7.e[1], junction + 2, q7.e[3], "Metal2", "Metal3")
     pins[f"comp{side}"] = [(junction, q7.e[1], q7.e[3])]
@@ -380,13 +380,13 @@ def cml_row(y, names, nets, segments, caps):
         junction = (left.right + right.left) / 2
         Resistor(24, 1.06, junction - 12, y - 6.02, segments[column])
 
-        # emitter straps: the left device lands on the upper head, the right one crosses to the lower head
+        # emitter straps, the right one crossing to the lower head
         box("Metal2", junction - 20, sink_y + 4.675, junction - 3, left.e[1] + 0.3)
         box("Metal2", junction + 3, sink_y + 4.675, junction + 20, right.e[1] + 0.3)
         stack(junction - 11.5, y - 4.83, junction - 3, y - 3.75, "Metal1", "Metal2")
         stack(junction + 3, y - 7.5, junction + 11.5, y - 6.15, "Metal1", "Metal2")
 
-        # tail sink quarters under the heads
+        # tail sink quarters
         for x, name in ((junction - 11.3, "XMt" + top_net[-1]), (junction + 3.08, "XMt" + bottom_net[-1])):
             sink = Sink(8.75, 9, x, sink_y, name)
             sink.to_tap(sink_y - 2.0)
@@ -394,7 +394,7 @@ def cml_row(y, names, nets, segments, caps):
             stack(*sink.gate, "Metal1", "Metal4")
             gates.append(sink.gate)
 
-        # ce quarter over the column, top plate from the left strap, bottom plate from the right one
+        # ce quarter over the column
         place("cmim", caps[column], junction - 8.66, y - 14.32, w="17.32u", l="17.32u")
         stack(junction - 19.5, y - 10.5, junction - 10.2, y - 5.0, "Metal2", "TopMetal2")
         box("TopMetal2", junction - 19.5, y - 12.5, junction + 6, y - 5.0)
@@ -402,7 +402,7 @@ def cml_row(y, names, nets, segments, caps):
         box("TopMetal2", junction - 7, y - 12.5, junction + 6, y + 2)
         stack(junction + 4, y - 11, junction + 10, y - 8.5, "Metal2", "Metal5")
 
-    # the two inner straps share a net and are bridged, the outer ones are joined on metal4
+    # inner straps bridged, outer ones joined on metal4
     box("Metal2", row[1].middle, y - 12.6, row[2].middle, y - 11.0)
     for x in (row[0].middle, row[3].middle):
         stack(x - 2, y - 12.6, x + 2, y - 12.1, "Metal2", "Metal4")
@@ -461,14 +461,14 @@ def side_sinks(side, comp, resistor, replica_y, follower_y):
         sinks.append(sink)
     replica, follower = sinks
 
-    # replica emitter over to its sink on metal4
+    # replica emitter to its sink
     x, y1, y2 = comp
     stack(x - 2, y1, x + 2, y2, "Metal3", "Metal4")
     drain_x = sign * 82
     box("Metal4", min(x, drain_x) - 2, y1, max(x, drain_x) + 2, y2)
     stack(drain_x - 2, y1, drain_x + 2, y2, "Metal2", "Metal4")
 
-    # follower sink resistor over to the inner end of its sink's drain strap on metal3
+    # follower sink resistor to its sink
     low = resistor.low
     stack(low[0] + 0.5, low[1], low[2] - 0.5, low[3], "Metal1", "Metal3")
     inner = follower.x2 + 1.5 if side == "p" else follower.x1 - 1.5
@@ -510,7 +510,7 @@ def draw():
         for net, points in found.items():
             pins.setdefault(net, []).extend(points)
 
-    # gain cell: pair, steering rows, their channel, replicas and loads above it
+    # gain cell
     pair, low_tracks, gates = gain_pair(0)
     channel_y = 34.5
     for side in "pn":
@@ -521,7 +521,7 @@ def draw():
     followers_at = 61.0
     found = followers(followers_at)
 
-    # base resistors tap the load straps in the middle on metal3
+    # base resistor taps on the load straps
     for side, x1, x2 in (("p", -6.3, -3.3), ("n", 1.0, 4.0)):
         head = found[f"base{side}"]
         y1, y2 = straps[f"mid{side}"]
@@ -534,7 +534,7 @@ def draw():
     channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
 
 
-    # follower emitters out to the side risers and the sink resistors, sinks in the side columns
+    # follower emitters and side sinks
     risers = {"efp": -49.5, "efn": 49.5, "casp": -51.5, "casn": 51.5}
     for side, sign in (("p", -1), ("n", 1)):
         device = found[f"ef{side}"]
@@ -548,7 +548,7 @@ def draw():
         sinks = side_sinks(side, pins[f"comp{side}"][0], resistor, 45.0, 58.5)
         gates += [sink.gate for sink in sinks]
 
-    # output pair, two rows with their channels
+    # output pair rows and channels
     below = {net: [(x, followers_at + 0.77, 0.5)] if net.startswith("ef") else [] for net, x in risers.items()}
     rows = (("XQp1", "XQn1", "XQn2", "XQp2"), ("XQn3", "XQp3", "XQp4", "XQn4"))
     bands = []
@@ -576,7 +576,7 @@ def draw():
         below = {net: [(x, tracks[net][0], 0.5)] for net, x in risers.items()}
         bands.append(y)
 
-    # emitter nets of the two rows joined on metal5 beside the axis
+    # emitter nets of the two rows
     lower, upper = bands
     stack(-3.25, lower - 11.7, -1.75, lower - 11.0, "Metal2", "Metal5")
     box("Metal5", -3.25, lower - 11.7, -1.75, upper - 12.1)
@@ -585,14 +585,14 @@ def draw():
     box("Metal5", 1.75, lower - 12.6, 3.25, upper - 11.0)
     stack(1.75, upper - 11.7, 3.25, upper - 11.0, "Metal2", "Metal5")
 
-    # sink gates to the vbn rails on metal4
+    # vbn
     for x1, y1, x2, y2 in gates:
         box("Metal4", -103 if x1 < 0 or y1 < 0 else x1, y1, x2 if x1 < 0 else 103, y2)
     for x in (-103, 101.5):
         box("Metal4", x, -38.5, x + 1.5, upper - 17.0)
     label("Metal4", "vbn", -102.25, 0)
 
-    # gnd: taps to metal3 rails, sink sources on topmetal1 buses to topmetal2 rails at both edges
+    # gnd: taps on metal3 rails, sources on topmetal buses
     tap_rows = (-40.03, lower - 20.3, upper - 20.3)
     for y in tap_rows:
         box("Metal1", -106, y, 106, y + 1)
@@ -609,7 +609,7 @@ def draw():
             stack(x, min(y1, y2 - 2.4), x + 5, y2, "TopMetal1", "TopMetal2")
     label("Metal1", "gnd", -105, -39.5)
 
-    # vcc on topmetal2: a rail on the axis, bars over the load strap, the replica collectors and the terminations
+    # vcc on topmetal2
     strap = supply[0]
     box("TopMetal2", -2, strap + 0.3, 2, upper + 36.5)
     for x in (-27, 0, 27):
@@ -624,7 +624,7 @@ def draw():
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
     label("Metal2", "vcc", 0, strap + 0.65)
 
-    # ports on the channel tracks
+    # ports
     ports = {"bufp": (-47, low_tracks["bufp"]), "bufn": (0, low_tracks["bufn"]),
              "vcas": (-40, channel_y + levels["vcas"][0]), "vctrl": (-40, channel_y + levels["vctrl"][0])}
     for net, (x, y) in ports.items():

@@ -13,43 +13,48 @@ FAIGA is a differential variable-gain amplifier hard macro on IHP SG13G2 for the
  iref, pd ──► bias mirror ── vbn to every sink, iref_dac, ─────┘
 ```
 
-All circuits are hand-written SPICE subcircuits in `circuits/`, one block a file. The core (gain cell and output stage) is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+All circuits are hand-written SPICE subcircuits in `circuits/`, one block a file. The gain cell and the output stage form one drawn core, faiga_core, laid out by `layout/faiga_core.py` from the kit's PCells. The core is DRC-clean, matches its schematic in LVS and is simulated from its capacitance extraction in every row; the input buffer, bias mirror and DAC stay on the schematic with estimated wire loads.
+
+![core layout](doc/plots/core_layout.png)
 
 ## Results
 
-Figures from the `signoff run signoff/faiga.toml` made for this revision on 2026-12-20, on the schematic (ngspice 45, IHP SG13G2 0.3.0). The worst corner is given where a row runs at five corners. The last row is the project's own: the bottom-code gain in each of 30 fixed-seed mismatch samples.
+Figures from the `signoff run signoff/faiga.toml` made for this revision on 2026-12-21 (ngspice 45, IHP SG13G2 0.3.0): the core from its extracted layout, the other blocks on the schematic. The worst corner is given where a row runs at five corners. The last two rows are the project's own: the bottom-code gain in each of 30 fixed-seed mismatch samples, and the agreement of the step response with AC in the ac bench.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain range in a PAM-4 transient, whole macro, typical corner | at least 15 dB | 23.91 dB | tt | met (schematic) |
-| Gain range in a PAM-4 transient, whole macro | at least 15 dB | 22.23 dB | slow_hot | met (schematic) |
-| Gain at 1 GHz, top code | at least 15 dB | 21.7 dB | slow_hot | met (schematic) |
-| Gain at 1 GHz, bottom code | at most 0 dB | -1.55 dB | slow_cold | met (schematic) |
-| -3 dB bandwidth, top code | at least 20 GHz | 22.63 GHz | slow_hot | met (schematic) |
-| -3 dB bandwidth, middle code | at least 20 GHz | 22.58 GHz | slow_hot | met (schematic) |
-| -3 dB bandwidth, bottom code | at least 20 GHz | 25.31 GHz | slow_hot | met (schematic) |
-| Stretch: -3 dB bandwidth, top code, extracted | at least 25 GHz | 22.63 GHz | slow_hot | missed, stretch (schematic) |
-| Stretch: -3 dB bandwidth, middle code, extracted | at least 25 GHz | 22.58 GHz | slow_hot | missed, stretch (schematic) |
-| Stretch: -3 dB bandwidth, bottom code, extracted | at least 25 GHz | 25.31 GHz | slow_hot | met, stretch (schematic) |
-| Group-delay variation 0.3 to 20 GHz, top code | at most 6 ps | 3.859 ps | fast_cold | met (schematic) |
-| Group-delay variation 0.3 to 20 GHz, middle code | at most 6 ps | 4.799 ps | fast_cold | met (schematic) |
-| Group-delay variation 0.3 to 20 GHz, bottom code | at most 6 ps | 3.598 ps | fast_cold | met (schematic) |
-| Input-referred noise at 10 GHz, top code, differential, source excluded | at most 4 nV/rtHz | 3.914 nV/rtHz | slow_hot | met (schematic) |
-| THD at 400 mVppd output, 2 GHz, top code | at most -30 dBc | -45.67 dBc | slow_cold | met (schematic) |
-| THD at 400 mVppd output, 2 GHz, middle code | at most -30 dBc | -45.74 dBc | slow_cold | met (schematic) |
-| THD at 400 mVppd output, 2 GHz, bottom code | at most -30 dBc | -37.17 dBc | fast_hot | met (schematic) |
-| Gain within 0.5 dB of final after power-down release | at most 100 ns | 42 ns | slow_cold | met (schematic) |
-| Supply power, powered up, typical | at most 250 mW | 239.2 mW | tt | met (schematic) |
-| Supply current in power-down at 85 C, bench reference excluded | at most 50 uA | 0.3107 uA | slow_cold temp=85 | met (schematic) |
-| Largest collector-emitter voltage of any HBT, in every state | at most 1.6 V | 1.479 V | slow_cold | met (schematic) |
-| Least Rollett mu of the differential two-port, 10 MHz to 100 GHz, every code | at least 1  | 1.068 | fast_cold | met (schematic) |
-| Largest gain difference between the model and the transistors, every code | at most 0.5 dB | not built |  | pending: the model is not built |
-| Untrimmed differential output offset, top code, mean and 3 sigma, reported | at least -50, at most 50 mV | -323.3 mV | tt, 3sigma of 30 samples | missed, stretch (schematic) |
-| Gain at 1 GHz, bottom code, every fixed-seed mismatch sample | at most 0 dB | 0.191 dB | tt sample 5 | missed (schematic) |
+| Gain range in a PAM-4 transient, whole macro, typical corner | at least 15 dB | 23.789 dB | tt | met (extracted core) |
+| Gain range in a PAM-4 transient, whole macro | at least 15 dB | 22.106 dB | slow_hot | met (extracted core) |
+| Gain at 1 GHz, top code | at least 15 dB | 21.687 dB | slow_hot | met (extracted core) |
+| Gain at 1 GHz, bottom code | at most 0 dB | -1.3496 dB | slow_cold | met (extracted core) |
+| -3 dB bandwidth, top code | at least 20 GHz | 21.206 GHz | slow_hot | met (extracted core) |
+| -3 dB bandwidth, middle code | at least 20 GHz | 21.675 GHz | slow_hot | met (extracted core) |
+| -3 dB bandwidth, bottom code | at least 20 GHz | 23.613 GHz | slow_hot | met (extracted core) |
+| Stretch: -3 dB bandwidth, top code, extracted | at least 25 GHz | 21.206 GHz | slow_hot | missed, stretch (extracted core) |
+| Stretch: -3 dB bandwidth, middle code, extracted | at least 25 GHz | 21.675 GHz | slow_hot | missed, stretch (extracted core) |
+| Stretch: -3 dB bandwidth, bottom code, extracted | at least 25 GHz | 23.613 GHz | slow_hot | missed, stretch (extracted core) |
+| Group-delay variation 0.3 to 20 GHz, top code | at most 6 ps | 3.2561 ps | fast_cold | met (extracted core) |
+| Group-delay variation 0.3 to 20 GHz, middle code | at most 6 ps | 4.3024 ps | fast_cold | met (extracted core) |
+| Group-delay variation 0.3 to 20 GHz, bottom code | at most 6 ps | 3.9015 ps | slow_cold | met (extracted core) |
+| Input-referred noise at 10 GHz, top code, differential, source excluded | at most 4 nV/rtHz | 3.9123 nV/rtHz | slow_hot | met (extracted core) |
+| THD at 400 mVppd output, 2 GHz, top code | at most -30 dBc | -45.738 dBc | slow_hot | met (extracted core) |
+| THD at 400 mVppd output, 2 GHz, middle code | at most -30 dBc | -45.757 dBc | slow_hot | met (extracted core) |
+| THD at 400 mVppd output, 2 GHz, bottom code | at most -30 dBc | -35.314 dBc | fast_cold | met (extracted core) |
+| Gain within 0.5 dB of final after power-down release | at most 100 ns | 53 ns | slow_cold | met (extracted core) |
+| Supply power, powered up, typical | at most 250 mW | 239.49 mW | tt | met (extracted core) |
+| Supply current in power-down at 85 C, bench reference excluded | at most 50 uA | 0.44112 uA | slow_cold temp=85 | met (extracted core) |
+| Largest collector-emitter voltage of any HBT, in every state | at most 1.6 V | 1.4736 V | slow_cold | met (extracted core) |
+| Least Rollett mu of the differential two-port, 10 MHz to 100 GHz, every code | at least 1 | 1.0402 | fast_cold | met (extracted core) |
+| Largest gain difference between the model and the transistors, every code | at most 0.5 dB | not built | | pending: the model is not built yet |
+| Untrimmed differential output offset, top code, mean and 3 sigma, reported | between -50 and 50 mV | 349.61 mV | tt, 3sigma of 30 samples | missed, stretch (extracted core) |
+| Gain at 1 GHz, bottom code, every fixed-seed mismatch sample | at most 0 dB | -0.73964 dB | tt sample 4 | met (extracted core) |
+| Group-delay difference between the step response and AC, 2 to 3 GHz, worst code | at most 0.1 ps | 0.14978 ps | fast_cold | missed, pending (extracted core) |
 
-Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons. The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size.
+The core's own configuration, `signoff run signoff/faiga_core.toml` of the same revision, passes DRC, LVS and extraction, catches its planted layout fault and gives core_bw_top of 21.21 GHz at slow_hot (at least 20 GHz), driven through the input buffer and bias and loaded as in the macro. It also prints the extracted capacitance of the budgeted nets against the wire budget as stretch rows; the layout notes list them.
 
-The plots below come from the same run at tt on the schematic. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. Where the run holds the ac bench's spliced curve, the plot takes group delay below 3 GHz from the step response, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
+Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons: the model and its rows, and gd_overlap, whose 0.15 ps is AC's own inverted self-heating term at 2 GHz (see the note on self-heating in AC and transient). The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size. On release from power-down the largest period amplitude lies at most 0.013 dB above its final value (wakeup.overshoot_db, fast_cold, code 0), so the gain approaches its final value from below.
+
+The plots below come from the same run at tt, with the extracted core. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. Where the run holds the ac bench's spliced curve, the plot takes group delay below 3 GHz from the step response, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
 
 ![gain](doc/plots/gain.png)
 ![group delay](doc/plots/group_delay.png)
@@ -58,7 +63,7 @@ The plots below come from the same run at tt on the schematic. The gain against 
 
 ## Set-up and use
 
-The project needs `signoff` (the sign-off command on the machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs `signoff` (the sign-off command on the machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) for the layout script, Magic and netgen for the checks that signoff runs, GNU make and Python 3. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 On a fresh machine these two commands do all the set-up. The first runs the main job, the whole-circuit PAM-4 transient at the typical corner. The second installs the Python packages in `build/venv` and runs the tests of the measurement code.
 
@@ -67,9 +72,9 @@ make typical
 make test
 ```
 
-`make signoff` runs every row at every corner, the mismatch samples and the planted fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on each configuration in `signoff/`.
+`make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the planted circuit fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run and the core picture from the GDS. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
 
-A clean-clone run of `.ci/run` with an empty HOME took 404 s on an 8-core machine on 2026-12-20 (Python packages, tests and the whole sign-off run). The sign-off run used 43 CPU-minutes, so a 2-core machine needs about 25 minutes. The run ended in `SIGNOFF OPEN`, with model_gain and gain_bottom_mismatch on the pending list.
+CITIME
 
 ## Pins
 
@@ -89,8 +94,7 @@ The input common mode must be held by the driving stage in power-down too.
 | Block | File | Ports |
 |---|---|---|
 | input buffer | circuits/faiga_input_buffer.spice | vcc gnd inp inn bufp bufn vbn |
-| gain cell | circuits/faiga_gain_cell.spice | vcc gnd bufp bufn midp midn vcas vctrl vbn |
-| output stage | circuits/faiga_output_stage.spice | vcc gnd midp midn outp outn vcas2 vbn |
+| core: gain cell and output stage, drawn | circuits/faiga_core.spice, layout/faiga_core.py | vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn |
 | bias mirror | circuits/faiga_bias.spice | vcc gnd iref pd vbn vcas2 iref_dac |
 | control DAC | circuits/faiga_dac.spice | vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl |
 | top level | circuits/faiga.spice | vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref |
@@ -99,7 +103,7 @@ The control DAC makes both cascode control voltages from one ladder top, so that
 
 ## Benches and measurements
 
-Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, and iref from its own supply. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, THD, gain range of the PAM-4 transient, wake-up time, Vce of every HBT, and μ through scikit-rf), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`.
+Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, and iref from its own supply. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function, THD, gain range of the PAM-4 transient, wake-up time and overshoot, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -113,7 +117,9 @@ Each row's bench is a plain ngspice deck in `benches/` that drives the macro thr
 | sp | 4-port .sp at all 32 codes | mu_min |
 | offset | operating point at code 31, one mismatch sample a run | vos_mv |
 | match | AC at code 0, one mismatch sample a run | gain_bottom_db |
+| core (core configuration) | AC at code 31 of the macro's blocks around the core | core.bw_top_ghz |
+| wiring (core configuration) | reads the extracted core netlist | capacitance of the budgeted nets and of each pair |
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the rows that cover them. `doc/failures/` holds a short note for each design failure met, with its cause, its fix and the attempts made.
+`doc/design_review.rst` holds the review findings and the rows that cover them. `doc/layout.md` describes the core's floorplan and matching, its wire resistances and its extracted capacitance against the wire budget. `doc/crossings.md` records the runs at the crossings outside the sign-off corners. `doc/failures/` holds a short note for each design failure met, with its cause, its fix and the attempts made.

@@ -36,33 +36,33 @@ The extraction is capacitance only, so no simulation sees the resistance of the 
 | RLp1 and RLp2 heads to the base-resistor tap on the midp strap | 50 ohm each | 0.72 and 1.37 ohm |
 | RLn1 and RLn2 heads to the tap on the midn strap | 50 ohm each | 0.77 and 0.44 ohm |
 | XRbs head to its load strap | 10 ohm | 1.2 ohm |
-| RSp1 and RSp2 heads to the nearest steering collector column | 60 ohm each | 2.1 and 8.4 ohm |
-| RSn1 and RSn2 heads to the nearest steering collector column | 60 ohm each | 5.7 and 2.5 ohm |
+| RSp1 and RSp2 heads to the nearest steering collector column | 68 ohm each | 2.1 and 8.4 ohm |
+| RSn1 and RSn2 heads to the nearest steering collector column | 68 ohm each | 5.7 and 2.5 ohm |
 | pair base to the bufp or bufn track, per device | the source and input followers | 3.8 ohm |
 | tail sink XMt sources to the gnd rail (TopMetal1 bus) | 14 mA | 0.27 ohm |
 
-The emitter wiring in series with RE3 is 0.06 ohm a side, within the plan's 0.2 ohm. The load wiring adds about 0.5 ohm on midp and 0.3 ohm on midn to the 25 ohm of the two halves in parallel, which raises the gain by about 0.15 dB over the extracted simulation and leaves a 0.2 ohm difference between the sides. The steering-collector wiring adds 8.5% (stp) and 6.7% (stn) to the 30 ohm of the two halves in parallel, because the halves sit on opposite sides of the axis and meet on a 0.8 um track; a wider track was tried and cost 3 fF on midp and 0.4 GHz at slow_hot.
+The emitter wiring in series with RE3 is 0.06 ohm a side, within the plan's 0.2 ohm. The load wiring adds about 0.5 ohm on midp and 0.3 ohm on midn to the 25 ohm of the two halves in parallel, which raises the gain by about 0.15 dB over the extracted simulation and leaves a 0.2 ohm difference between the sides. The steering-collector wiring adds 7.5% (stp) and 5.9% (stn) to the 34 ohm of the two halves in parallel, because the halves sit on opposite sides of the axis and meet on a 0.8 um track; a wider track was tried and cost 3 fF on midp and 0.4 GHz at slow_hot.
 
 ## Extracted capacitance
 
-The wire budget comes from the plan: at most 16 fF on midp and midn, 10 fF on outp and outn inside the core, 10 fF on efp, efn, emp and emn, each side within 1 fF of the other and at most 0.5 fF between a net and its opposite. The figures are printed by the core configuration's wiring bench from the C-only extraction of `signoff run signoff/faiga_core.toml`; they include the metal inside the PCells (collector, base and emitter strips, resistor heads). The rows are stretch rows, because the bandwidth rows gate.
+The wire budget comes from the plan: at most 16 fF on midp and midn, 10 fF on outp and outn inside the core, 10 fF on efp, efn, emp and emn, each side within 1 fF of the other and at most 0.5 fF between a net and its opposite. The figures are printed by the core configuration's wiring bench from the C-only extraction of `signoff run signoff/faiga_core.toml` on 2026-12-21 at this revision (extracted layout); they include the metal inside the PCells (collector, base and emitter strips, resistor heads). The rows are stretch rows, because the bandwidth rows gate.
 
 | Net | Budget (fF) | Extracted (fF) |
 |---|---|---|
-| midp | 16 | 29.71 |
-| midn | 16 | 29.22 |
+| midp | 16 | 30.67 |
+| midn | 16 | 30.21 |
 | outp | 10 | 3.11 |
 | outn | 10 | 3.11 |
 | efp | 10 | 50.80 |
 | efn | 10 | 54.74 |
 | emp | 10 | 55.12 |
 | emn | 10 | 59.22 |
-| midp to midn | 0.5 | 2.14 |
+| midp to midn | 0.5 | 2.59 |
 | outp to outn | 0.5 | 0.00 |
 | efp to efn | 0.5 | 0.98 |
 | emp to emn | 0.5 | 2.28 |
 
-The load nets exceed the budget by about 13 fF a side, mostly the two halves of the load joined across the axis, the follower's base-resistor head and the straps that keep the load wiring near 0.5 ohm. The follower and pair-collector nets carry the emitter and base strips of the devices on them, which alone exceed 10 fF. The bandwidth rows are met with this extraction: core_bw_top is 21.36 GHz at slow_hot, and the macro's bw_top 21.36 GHz (both from `signoff run` on the extracted core).
+The load nets exceed the budget by about 14 fF a side, mostly the two halves of the load joined across the axis, the follower's base-resistor head and the straps that keep the load wiring near 0.5 ohm. The follower-output nets join the follower's emitter strip and the base strips and base lines of four output-pair devices in two rows, and the pair-collector nets the emitter strips and stacks of eight steering and cascode devices and their Metal5 plane; both are low-impedance nodes, and their budget of 10 fF was not met. The bandwidth rows are met with this extraction: core_bw_top is 21.21 GHz at slow_hot, and the macro's bw_top 21.21 GHz (both from `signoff run` on the extracted core).
 
 ## Checks
 

@@ -21,4 +21,4 @@ The gain steps below are from the transient section of the gain-cell block bench
 
 ## Fix
 
-XRSn and XRSp are 60 ohm (rppd w = 10 um, l = 2.04 um). The gain cell's own bottom-code step is -0.06 dB, and the macro's bottom-code group-delay variation at tt falls from 3.08 ps to 2.20 ps. The worst bottom-code THD of the macro is -37.7 dBc at fast_hot, against -37.2 dBc at 75 ohm. At 60 ohm the bottom-code THD is -39.6 dBc at tt and -38.2 dBc at fast_cold (`signoff sim`), and -40.6 dBc at slow_cold and -40.2 dBc at slow_hot (scratch decks). Lower values flatten the macro further but lose about 3 dB of THD at fast_hot, and higher values let the bottom-code THD collapse.
+XRSn and XRSp were first set to 60 ohm on the table above: the gain cell's own bottom-code step is -0.06 dB, and the macro's bottom-code group-delay variation at tt falls from 3.08 ps to 2.20 ps. The crossings then showed that 60 ohm leaves the bottom-code THD at -30.0 dBc at fast_hot_vmin (ff, 2.97 V, 85 C), while 75 ohm lets it collapse at fast_rwcs_hot (wcs resistors, 3.63 V, 85 C); the note on the bottom-code THD at the crossings holds the figures. They are now 68 ohm a side, drawn as two interdigitated halves (rppd w = 5 um, l = 2.345 um each), where the thd bench on the schematic gives -41.8 to -43.7 dBc at the four outer sign-off corners, -32.1 dBc at fast_hot_vmin and -43.2 dBc at fast_rwcs_hot. Lower values flatten the low-frequency step a little more but lose the bottom-code THD at the fast, hot, low-supply crossing; higher values collapse it with wcs resistors.
