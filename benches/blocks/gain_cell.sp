@@ -3,9 +3,9 @@ gain cell block bench, inside the core with the output stage as its load
 
 .param dv=-0.2 vid=0.22 fin=2g vstep=0
 
-* At the fast, wcs-passive, hot crossing the operating point diverges through the
-* thermal nodes with the default gmin; 1e-10 S lies far below every node's conductance.
+* thermal nodes diverge at the fast hot crossings
 .option warn=1 gmin=1e-10
+.nodeset v(vbn)=0.95
 
 * supply and sink reference
 Vdd vcc 0 {vdd}

@@ -2,6 +2,8 @@ output stage block bench, inside the core at the top code
 .include circuits/faiga_core.spice
 
 .option warn=1 method=gear reltol=1e-4
+* start at the mirror level, fast_rwcs_hot
+.nodeset v(vbn)=0.95
 
 * supply and bias
 vcc vcc 0 {vdd}

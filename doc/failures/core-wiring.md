@@ -8,6 +8,7 @@ The core is extracted for capacitance only, so the resistance of its wiring neve
 | attempt 1 | every riser, tab and track wide, a Metal4 emitter plane over the steering rows | 49.5 | 18.63 (missed) |
 | attempt 2 | emitter plane on Metal5, slotted over the collector columns; narrower tracks; shorter tabs and row pitch | 29.1 | 20.11 |
 | attempt 3 | loads flipped so that both halves of a load meet on a Metal2 strap under the follower's base resistor; wiring in series with a current source left narrow | 29.7 | 21.36 (CE 280 fF) |
+| as signed off | attempt 3 with the steering collector resistors at 68 ohm (longer, same width) | 30.67 | 21.21 |
 
 Cause: a joint through a single via cut or a long narrow line in the load path adds to the 25 ohm of a side's load and to the 10 ohm base resistor of the follower. Widening everything added capacitance on midp, the gain cell's output, where each femtofarad costs about 0.11 GHz at slow_hot, and the coupling of wide collector columns to an emitter plane added more.
 

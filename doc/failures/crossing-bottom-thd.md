@@ -15,4 +15,4 @@ Cause: the distortion arises in the gain cell's split between cascode and steeri
 
 Attempts 2 and 3 ran on the revision before the gain cell and output stage were joined into the core, on a copy of the thd deck that levels on the fundamental. They move the control levels and raise the bottom-code gain at slow_cold_vmax, which sits at -0.7 dB against the 0 dB limit, so they were not kept. Attempts 1 and 4 to 6 ran the thd bench through `scripts/run_block.sh` on copies of the circuits that differ only in the resistors.
 
-Fix: 68 ohm a side (attempt 6). The whole crossing table after the change is in the crossings document.
+Fix: 68 ohm a side (attempt 6). The final `make crossings` run gives -32.1 dBc at fast_hot_vmin on the schematic; a copy of the sign-off thd deck on the extracted core gives -30.33 dBc there, met with 0.33 dB to spare. The whole crossing table after the change is in the crossings document.
