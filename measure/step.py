@@ -1,14 +1,18 @@
 import numpy as np
 
 
-def settling_tail(time, signal, span=0.3):
+def settling_tail(time, signal, span=0.3, floor=1e-6):
     """Rise still to come after the record and its time constant, from the last `span` of it.
 
     Three equally spaced points on the record's end fit one decaying exponential. A tail
-    that does not decay is taken as settled, and the record must then be flat.
+    that does not decay is taken as settled, and the record must then be flat. So is one
+    that moves less than `floor` of the record's range, where the written digits end and
+    the fit would only extrapolate their rounding.
     """
     points = time[-1] - span * (time[-1] - time[0]) * np.array([1.0, 0.5, 0.0])
     first, second, third = np.interp(points, time, signal)
+    if abs(third - first) <= floor * np.ptp(signal):
+        return 0.0, 0.0
     ratio = (third - second) / (second - first) if second != first else 0.0
     if not 0 < ratio < 1:
         return 0.0, 0.0

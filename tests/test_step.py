@@ -105,6 +105,14 @@ def test_slow_tail_fails():
         step.transfer(time, source, output, [1e9])
 
 
+def test_rounded_flat_end_is_settled(sweep):
+    time, source, output = record([1], [0.1, 1])
+    end = np.clip(time / time[-1] - 0.4, 0, None)
+    source = source + 1e-10 * end - 4.4e-17 * end**2
+    assert step.settling_tail(time, source) == (0.0, 0.0)
+    assert abs(step.transfer(time, source, output, [1e9])[0] - response([1], [0.1, 1], 1e9)) < 1e-3
+
+
 def test_record_without_step_fails():
     time, source, output = record([1], [0.1, 1])
     with pytest.raises(ValueError, match="no step"):

@@ -52,7 +52,7 @@ Figures from the `signoff run signoff/faiga.toml` made for this revision on 2026
 
 The core's own configuration, `signoff run signoff/faiga_core.toml` of the same revision, passes DRC, LVS and extraction, catches its planted layout fault and gives core_bw_top of 21.21 GHz at slow_hot (at least 20 GHz), driven through the input buffer and bias and loaded as in the macro. It also prints the extracted capacitance of the budgeted nets against the wire budget as stretch rows; the layout notes list them.
 
-Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons: the model and its rows, and gd_overlap, whose 0.15 ps is AC's own inverted self-heating term at 2 GHz (see the note on self-heating in AC and transient). The crossings outside the sign-off corners add one listed miss, crossing_gd_bottom: 6.08 ps of group-delay variation at code 0 at fast_rwcs_cold on the extracted core, against 6 ps (see the crossings page). The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size. On release from power-down the largest period amplitude lies at most 0.013 dB above its final value (wakeup.overshoot_db, fast_cold, code 0), so the gain approaches its final value from below.
+Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons: the model and its rows, and gd_overlap, whose 0.15 ps is AC's own inverted self-heating term at 2 GHz (see the note on self-heating in AC and transient). The crossings outside the sign-off corners add one listed miss, crossing_gd_bottom: 6.08 ps of group-delay variation at code 0 at fast_rwcs_cold on the extracted core, against 6 ps (see the crossings page). Both stay unmet after three recorded attempts each, which lowered them only at a bandwidth cost that the drawn core cannot pay. The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size. On release from power-down the largest period amplitude lies at most 0.013 dB above its final value (wakeup.overshoot_db, fast_cold, code 0), so the gain approaches its final value from below.
 
 The plots below come from the same run at tt, with the extracted core. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. Where the run holds the ac bench's spliced curve, the plot takes group delay below 3 GHz from the step response, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
 

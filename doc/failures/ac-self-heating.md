@@ -31,9 +31,22 @@ The small-signal load of the VBIC thermal branch in ngspice 45's AC analysis doe
 
 - Group delay from 0.3 GHz, low-frequency gain steps and any sizing tuned on them are wrong by AC. The steering collector resistors had been sized on AC (see the note on the steering resistors).
 - The error falls as the square of frequency but is still up to 0.15 ps at 2 GHz. The row gd_overlap compares the two methods over 2 to 3 GHz against 0.1 ps. On the extracted core (`signoff run signoff/faiga.toml`) it misses at three of five corners, worst 0.148 ps at fast_cold at the middle code, although the step response agrees within 0.02 ps up to 3 GHz with a 1 ps-step run and within 0.001 ps with a 100 ns record. The row stays on the pending list.
-- For a thermal pole-zero pair with a low-frequency step of ε (as a fraction of the gain) and its pole at ωp, the group delay well above the pole is ε·ωp/ω². AC shows the pair with the wrong sign, so its error is twice that: with ε = 7.8% (0.65 dB, fast_cold, middle code) and ωp = 2π·30 MHz it is 0.15 ps at 2 GHz, as measured. The overlap stays under 0.1 ps only where the step is below about 5% (0.43 dB) at every corner and code. The step is set by the self-heating of the output pair and of the steering devices. Halving it would take about twice the devices in both, adding their capacitance to nodes where the extracted core has about 1.2 GHz of bandwidth margin at slow_hot; that has not been tried.
+- For a thermal pole-zero pair with a low-frequency step of ε (as a fraction of the gain) and its pole at ωp, the group delay well above the pole is ε·ωp/ω². AC shows the pair with the wrong sign, so its error is twice that: with ε = 7.8% (0.65 dB, fast_cold, middle code) and ωp = 2π·30 MHz it is 0.15 ps at 2 GHz, as measured. The overlap stays under 0.1 ps only where the step is below about 5% (0.43 dB) at every corner and code. The step is set by the self-heating of the output pair, and at the middle code also by the cascodes, which carry three times the current density of the steering devices beside them. Halving it would take about twice the devices in both, adding their capacitance to nodes where the extracted core has about 1.2 GHz of bandwidth margin at slow_hot. The attempts below bear this out.
 - Noise at 10 GHz, gain at 1 GHz and bandwidth lie far above the thermal corner. They were not checked against a transient.
 
 ## Fix
 
 The simulator is not changed. The ac bench takes group delay below 3 GHz from a small-signal step response of the whole macro (2 mV differential through the 50 ohm source, 41 ns at a 5 ps step, trapezoidal integration), transformed to a transfer function, and AC above 3 GHz. Gear integration at the same step read the group delay up to 0.18 ps low, and trapezoidal within 0.02 ps. The record's last 12 ns are fitted with one exponential and the remaining settling is added to the spectrum, which removes a ripple of up to 0.09 ps near 0.3 GHz. The block benches take the low-frequency gain step from a transient (benches/blocks/gain_cell.sp, step section) or a 2 MHz tone (benches/blocks/output_stage.sp).
+
+## Attempts at the thermal step
+
+Each attempt changed a scratch copy of the core's schematic netlist (no wire loads) and ran the macro's ac bench through `scripts/run_block.sh benches/ac.sp CORNER measure.ac` on 2026-12-21, or the output-stage block bench where stated. The first row is the same run on the core as signed off. On the extracted core the overlap of that design is 0.150 ps at fast_cold and bw_top 21.21 GHz at slow_hot (`signoff run signoff/faiga.toml`), so the extraction takes about 5 GHz off the schematic's bandwidth.
+
+| Attempt | Low-frequency step at fast_cold, top / middle / bottom (dB) | Overlap at fast_cold (ps) | bw_top at slow_hot (GHz) | Outcome |
+|---|---|---|---|---|
+| none, the core as signed off | 0.494 / 0.636 / 0.363 | 0.149 | 26.17 | |
+| 1: output followers Nx = 5 instead of 10, for a larger cooling term of their own | output-stage bench: 0.303 against 0.315 | not run | output-stage bench: 24.5 against 29.6 | the followers' term is too small to matter, and their ohmic emitter resistance costs bandwidth; not kept |
+| 2: output pair six devices a side instead of four, the same current | 0.378 / 0.519 / 0.248 | 0.119 | 21.22 | the step falls with the pair's area and the bandwidth with it; not kept |
+| 3: 30 ohm between each load and its cascodes (rppd w = 10 um, l = 1.03 um), so the cascodes' power falls as their current rises | 0.483 / 0.405 / 0.361 | 0.106, at the top code | 24.68 | the middle code's step falls by 0.23 dB, the top code's not at all; 1.5 GHz lost; not kept |
+
+Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. The row stays on the pending list with its best figure, 0.150 ps at fast_cold on the extracted core. A way remains through the drawn core's wiring: the follower emitters carry 51 to 59 fF and midp 31 fF against budgets of 10 and 16 fF (see the layout page), and bandwidth won back there could pay for attempt 3 and part of attempt 2.

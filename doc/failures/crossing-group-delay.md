@@ -13,4 +13,17 @@ The first row is from the last `signoff run signoff/faiga.toml`, the others from
 
 Cause: each spread alone adds about 1.2 ps at code 0, and the two together add 2.8 ps, as the product of the gain cell's emitter resistor and MIM capacitor sets the emitter zero near 30 GHz: at the wcs end of both the zero falls further below the fast transistors' poles, and its lift shows as group-delay variation within 20 GHz.
 
-Fix: none yet, and no attempt has been run. The zero's capacitance was raised from 235 to 280 fF a side to hold bw_top at slow_hot on the extracted core, and at slow_rbcs_hot (bcs passives, where the zero sits highest) bw_top clears 20 GHz by 0.04 GHz, so a smaller capacitor trades one row for the other. The case is listed in the pending list as crossing_gd_bottom.
+The zero's capacitance was raised from 235 to 280 fF a side to hold bw_top at slow_hot on the extracted core, and at slow_rbcs_hot (bcs passives, where the zero sits highest) bw_top clears 20 GHz by 0.04 GHz on the extracted core. Part of the variation is the low-frequency thermal step: the group delay at 0.3 GHz lies 2.3 ps below its 1 GHz value (see the note on self-heating in AC and transient).
+
+## Attempts
+
+Each attempt changed a scratch copy of the core's schematic netlist and ran the macro's ac bench through `scripts/run_block.sh benches/ac.sp CORNER measure.ac` on 2026-12-21. The schematic reads gd_bottom 0.13 ps lower at fast_rwcs_cold and bw_top 4.8 GHz higher at slow_rbcs_hot than the extracted core (6.08 ps and 20.04 GHz), so a fix must keep the schematic's bw_top above about 24.8 GHz there.
+
+| Attempt | gd_bottom at fast_rwcs_cold (ps) | bw_top at slow_rbcs_hot (GHz) | Outcome |
+|---|---|---|---|
+| none, the core as signed off | 5.95 | 24.85 | |
+| 1: output pair six devices a side, for a smaller thermal step | 6.02 | not run; 21.22 at slow_hot | the step at code 0 falls by 0.11 dB, but the high-frequency rise grows; not kept |
+| 2: 30 ohm between each load and its cascodes | 5.61 | 23.58 | 1.3 GHz lost; not kept |
+| 3: emitter capacitor 250 fF a side instead of 280 (cap_cmim 9.13 um square) | 5.45 | 24.00 | 0.9 GHz lost; not kept |
+
+Each change that lowers the variation at fast_rwcs_cold costs bandwidth at the slow corners that the extracted core does not have. The case stays on the pending list as crossing_gd_bottom, best figure 6.08 ps on the extracted core. Attempt 3 would meet it if the drawn core won back about 1 GHz at slow_rbcs_hot, which its wiring capacitance above budget (see the layout page) leaves room for.
