@@ -74,7 +74,7 @@ make test
 
 `make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the planted circuit fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run and the core picture from the GDS. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
 
-CITIME
+`.ci/run` in a clean clone with an empty HOME and nothing beside it took 1198 s on 8 cores on 2026-12-21 (53 tests passed; SIGNOFF OPEN for faiga with model_gain and gd_overlap pending and its planted fault caught; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it).
 
 ## Pins
 
