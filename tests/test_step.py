@@ -105,7 +105,7 @@ def test_slow_tail_fails():
         step.transfer(time, source, output, [1e9])
 
 
-def test_rounded_flat_end_is_settled(sweep):
+def test_rounded_flat_end_is_settled():
     time, source, output = record([1], [0.1, 1])
     end = np.clip(time / time[-1] - 0.4, 0, None)
     source = source + 1e-10 * end - 4.4e-17 * end**2

@@ -49,4 +49,4 @@ Each attempt changed a scratch copy of the core's schematic netlist (no wire loa
 | 2: output pair six devices a side instead of four, the same current | 0.378 / 0.519 / 0.248 | 0.119 | 21.22 | the step falls with the pair's area and the bandwidth with it; not kept |
 | 3: 30 ohm between each load and its cascodes (rppd w = 10 um, l = 1.03 um), so the cascodes' power falls as their current rises | 0.483 / 0.405 / 0.361 | 0.106, at the top code | 24.68 | the middle code's step falls by 0.23 dB, the top code's not at all; 1.5 GHz lost; not kept |
 
-Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. The row stays on the pending list with its best figure, 0.150 ps at fast_cold on the extracted core. A way remains through the drawn core's wiring: the follower emitters (efp, efn) and the gain cell's emitter nodes (emp, emn) carry 51 to 59 fF and midp 31 fF, against budgets of 10 and 16 fF (see the layout page), and bandwidth won back there could pay for attempt 3 and part of attempt 2.
+Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. The row stays on the pending list with its best figure, 0.150 ps at fast_cold on the extracted core. A way remains through the drawn core's wiring: the follower emitters (efp, efn) and the gain cell's pair-collector nodes (emp, emn) carry 51 to 59 fF and midp 31 fF, against budgets of 10 and 16 fF (see the layout page), and bandwidth won back there could pay for attempt 3 and part of attempt 2.
