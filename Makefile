@@ -3,11 +3,14 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 BLOCKS := input_buffer gain_cell output_stage bias_dac
+CORNER ?= tt
+RUNS ?= build/signoff/faiga/spec
+NOISE_RUN ?= $(RUNS)/noise/$(CORNER)
 CROSSINGS := slow_cold_vmax fast_hot_vmin slow_rbcs_cold slow_rbcs_hot fast_rwcs_cold fast_rwcs_hot
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all typical test signoff blocks corners crossings pattern plots layout clean
+.PHONY: all typical test signoff blocks corners crossings pattern plots codestep datasheet layout clean
 
 all: test signoff
 
@@ -52,8 +55,18 @@ crossings: $(VENV)/done
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 plots: $(VENV)/done build/gds/faiga_core.gds
-	$(PYTHON) -m measure.plots build/signoff/faiga/spec doc/plots --label "extracted core, tt, signoff run"
+	$(PYTHON) -m measure.plots doc/plots --ac $(RUNS)/ac/$(CORNER) --sp $(RUNS)/sp/$(CORNER) --wakeup $(RUNS)/wakeup/$(CORNER)
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/faiga_core.gds doc/plots/core_layout.png
+
+codestep: $(VENV)/done
+	scripts/run_block.sh benches/codestep.sp $(CORNER) measure.codestep
+	$(PYTHON) -m measure.plots doc/plots --codestep build/blocks/codestep/$(CORNER)
+
+# the model's eye joins here once the eye target exists
+# datasheet: eye
+datasheet: plots
+	$(PYTHON) -m measure.plots doc/plots --return-loss $(RUNS)/sp/$(CORNER) --noise $(NOISE_RUN) \
+	  --codestep build/blocks/codestep/$(CORNER)
 
 clean:
 	rm -rf build

@@ -22,5 +22,8 @@ let vn_pin_nv = onoise_spectrum[10]/ac1.pin_gain_10g*1e9
 echo "noise_point_hz = $&f_10g"
 echo "vn_in_nv = $&vn_in_nv"
 echo "vn_pin_nv = $&vn_pin_nv"
+
+* spectra for the datasheet, output then source-referred input
+wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc
 .end

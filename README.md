@@ -72,7 +72,7 @@ make typical
 make test
 ```
 
-`make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the planted circuit fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run and the core picture from the GDS. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
+`make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the planted circuit fault. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make plots` redraws the datasheet plots from the last sign-off run and the core picture from the GDS. `make codestep` runs the code-change bench through `scripts/run_block.sh` on the schematic at `CORNER` (tt unless given) and draws its plot. `make datasheet` redraws what `make plots` draws and adds return loss, noise and the code change, and prints the worst Sdd11 and Sdd22 up to 20 GHz at codes 31, 16 and 0. It reads the sign-off benches from `RUNS/BENCH/CORNER` (`RUNS` is build/signoff/faiga/spec unless given), the noise spectra from `NOISE_RUN` (the noise bench of `RUNS` unless given) and the code change from build/blocks/codestep/CORNER, and does not rerun them. Each plot's title names the run that made it, its day and corner, and whether the core was extracted or on the schematic. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
 
 `.ci/run` in a clean clone with an empty HOME and nothing beside it took 1198 s on 8 cores on 2026-12-21 (53 tests passed; SIGNOFF OPEN for faiga with model_gain and gd_overlap pending and its planted fault caught; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it).
 
@@ -103,13 +103,13 @@ The control DAC makes both cascode control voltages from one ladder top, so that
 
 ## Benches and measurements
 
-Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, and iref from its own supply. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function, THD, gain range of the PAM-4 transient, wake-up time and overshoot, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
+Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, and iref from its own supply. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function, THD, gain range of the PAM-4 transient, wake-up time and overshoot, gain settling after a code change, differential return loss, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | function | transient, 25 GBd PAM-4, code 31 then 0 through the pins | range_db |
 | ac | AC from 10 MHz and a small-signal step response at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 3 GHz, AC above), overlap of the two over 2 to 3 GHz |
-| noise | .noise at code 31, source resistors noiseless | vn_in_nv (source EMF), vn_pin_nv |
+| noise | .noise at code 31, source resistors noiseless, output and source-referred spectra written to noise.txt | vn_in_nv (source EMF), vn_pin_nv |
 | thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
 | wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest, and overshoot_db, the largest amplitude over final |
 | supply | transient on, then power-down | p_on_mw, i_pd_ua |
@@ -117,8 +117,11 @@ Each row's bench is a plain ngspice deck in `benches/` that drives the macro thr
 | sp | 4-port .sp at all 32 codes | mu_min |
 | offset | operating point at code 31, one mismatch sample a run | vos_mv |
 | match | AC at code 0, one mismatch sample a run | gain_bottom_db |
+| codestep (run_block.sh, schematic) | transient at 1 GHz, every gain pin switched with 50 ps edges at 10 ns, 31 to 0 and then 0 to 31 | per direction: gain error 2 ns after the change, time to stay within 0.5 dB of the final gain |
 | core (core configuration) | AC at code 31 of the macro's blocks around the core | core.bw_top_ghz |
 | wiring (core configuration) | reads the extracted core netlist | capacitance of the budgeted nets and of each pair |
+
+The codestep bench is not a sign-off row and runs on the schematic core. It sets one input level from AC at code 31, for about 400 mVppd at the output, and holds it in both runs, so the figures follow the gain alone. The gain error is the peak-to-peak amplitude of one 1 GHz period against the mean of the last ten periods. The 2 ns figure takes the period centred 2 ns after the change, and the settling time ends with the last whole period after the change that lies more than 0.5 dB off. Each run ends 40 ns after the change to take in the thermal tail of the steering devices. The sp bench's files also give the return loss. Its outputs face 50 Ω ports without the next stage's 50 Ω load, so Sdd22 there is set by the 1 kΩ back-termination and the output capacitance.
 
 ## Documents
 
