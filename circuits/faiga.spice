@@ -10,7 +10,12 @@ xcore vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
 xbias vcc gnd iref pd vbn vcas2 iref_dac faiga_bias
 xdac vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
 
+xwires gnd inp inn bufp bufn outp outn vbn vcas vctrl vcas2 faiga_wires
+
+.ends faiga
+
 * wire loads between blocks
+.subckt faiga_wires gnd inp inn bufp bufn outp outn vbn vcas vctrl vcas2
 XCWinp inp gnd cparasitic c=10f
 XCWinn inn gnd cparasitic c=10f
 XCWbufp bufp gnd cparasitic c=8f
@@ -21,5 +26,4 @@ XCWvbn vbn gnd cparasitic c=100f ; rail runs to every sink
 XCWvcas vcas gnd cparasitic c=30f
 XCWvctrl vctrl gnd cparasitic c=30f
 XCWvcas2 vcas2 gnd cparasitic c=30f
-
-.ends faiga
+.ends faiga_wires

@@ -1,0 +1,86 @@
+faiga model bench, bias mirror, dac, input buffer and core wired in the bench
+.include ../../circuits/faiga.spice
+.include ../ports.spice
+.include ../code.spice
+.param code=0 isweep=0 asleep=0 amp=0 step=0
+
+xbuf vcc 0 inp inn bufp bufn vbn faiga_input_buffer
+xcore vcc 0 bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
+xbias vcc 0 iref pd vbn vcas2 iref_dac faiga_bias
+xdac vcc 0 gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
+xwires 0 inp inn bufp bufn outp outn vbn vcas vctrl vcas2 faiga_wires
+
+* control difference moved by a sink on the ladder's vctrl leg
+* its current returns to the ladder top, as a unit steered away from vctrl does, to hold the top's level
+isweep vctrl 0 dc {isweep}
+itop vcc xdac.top dc {isweep}
+
+vpd pd 0 pwl(0 {asleep*vdd} 5n {asleep*vdd} 5.02n 0)
+vsigp srcp tonep dc 0 ac 0.5 pwl(0 0 0.5n 0 0.52n {step/2})
+vsign srcn tonen dc 0 ac -0.5 pwl(0 0 0.5n 0 0.52n {-step/2})
+vtonep tonep cm sin(0 {amp/2} 1g)
+vtonen tonen cm sin(0 {-amp/2} 1g)
+
+.control
+set num_threads=1
+save inp inn bufp bufn outp outn vctrl vcas
+
+* control difference, common mode, gain and output noise at every code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code=$code
+  reset
+  op
+  let difference = v(vctrl)-v(vcas)
+  let level = (v(outp)+v(outn))/2
+  echo "code $code difference $&difference level $&level"
+  ac lin 1 1g 1g
+  let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+  echo "code $code gain $&gain"
+  noise v(outp,outn) vsigp dec 10 1g 100g
+  setplot previous
+  set file = noise_{$code}.txt
+  wrdata $file onoise_spectrum
+end
+
+* buffer and core against the control difference, code 0 and the sink swept
+alterparam code=0
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  let current = $point*200e-6-0.25e-3
+  alterparam isweep=$&current
+  reset
+  op
+  let difference = v(vctrl)-v(vcas)
+  echo "point $point difference $&difference"
+  ac dec 20 1g 80g
+  let vin = v(inp)-v(inn)
+  let vbuf = v(bufp)-v(bufn)
+  let vout = v(outp)-v(outn)
+  set file = ac_{$point}.txt
+  wrdata $file vin vbuf vout
+end
+
+* thermal tail from small steps at a few points
+alterparam step=2m
+foreach point 1 4 7 10 13 18
+  let current = $point*200e-6-0.25e-3
+  alterparam isweep=$&current
+  reset
+  tran 20p 30n 0 20p
+  let vin = v(inp)-v(inn)
+  let vout = v(outp)-v(outn)
+  set file = step_{$point}.txt
+  wrdata $file vin vout
+end
+
+* wake-up at code 0 with a 1 GHz tone
+alterparam step=0
+alterparam isweep=0
+alterparam asleep=1
+alterparam amp=0.4
+reset
+tran 20p 125n 0 20p
+let vout = v(outp)-v(outn)
+let level = (v(outp)+v(outn))/2
+wrdata wakeup.txt vout level
+.endc
+.end
