@@ -6,8 +6,9 @@ BLOCKS := input_buffer gain_cell output_stage bias_dac
 CROSSINGS := slow_cold_vmax fast_hot_vmin slow_rbcs_cold slow_rbcs_hot fast_rwcs_cold fast_rwcs_hot
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PARAMS ?= model/faiga_tt.params
 
-.PHONY: all typical test signoff blocks corners crossings pattern plots layout clean
+.PHONY: all typical test model-check eye signoff blocks corners crossings pattern plots layout clean
 
 all: test signoff
 
@@ -24,8 +25,20 @@ tests/cases/pam4_prbs7.spice: tests/cases/make_pam4.py
 typical: $(VENV)/done tests/cases/pam4_prbs7.spice build/gds/faiga_core.gds
 	signoff sim signoff/faiga.toml function --corner tt
 
-test: $(VENV)/done
+test: $(VENV)/done model-check
 	$(PYTHON) -m pytest -q tests
+
+build/model/check.vvp: model/faiga.sv model/check.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+# vvp exits non-zero on a fatal error, and the PASS line guards against a bench that stops early
+model-check: build/model/check.vvp
+	vvp -n $< +params=tests/cases/model.params > build/model/check.log; status=$$?; \
+	cat build/model/check.log; [ $$status -eq 0 ] && grep -qx PASS build/model/check.log
+
+eye: $(VENV)/done
+	$(PYTHON) -m measure.eye $(PARAMS) --build build/model/eye --plot doc/plots/eye.png
 
 layout: build/gds/faiga_core.gds
 
