@@ -11,7 +11,7 @@ CROSSINGS := slow_cold_vmax fast_hot_vmin slow_rbcs_cold slow_rbcs_hot fast_rwcs
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PARAMS ?= model/faiga_tt.params
 
-.PHONY: all typical test model-check eye signoff blocks corners crossings pattern plots codestep datasheet layout clean
+.PHONY: all typical test model-check model-params eye signoff blocks corners crossings pattern plots codestep datasheet layout clean
 
 all: test signoff
 
@@ -39,6 +39,10 @@ build/model/check.vvp: model/faiga.sv model/check.sv
 model-check: build/model/check.vvp
 	vvp -n $< +params=tests/cases/model.params > build/model/check.log; status=$$?; \
 	cat build/model/check.log; [ $$status -eq 0 ] && grep -qx PASS build/model/check.log
+
+# the committed typical parameters are copied from the last signoff run's model bench
+model-params: $(RUNS)/model/tt/faiga.params
+	{ echo "# copied by make model-params from the model bench at tt of the signoff run of $$(date -r $< +%F), extracted core"; cat $<; } > model/faiga_tt.params
 
 eye: $(VENV)/done
 	$(PYTHON) -m measure.eye $(PARAMS) --build build/model/eye --plot doc/plots/eye.png
@@ -68,16 +72,14 @@ crossings: $(VENV)/done
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 plots: $(VENV)/done build/gds/faiga_core.gds
-	$(PYTHON) -m measure.plots doc/plots --ac $(RUNS)/ac/$(CORNER) --sp $(RUNS)/sp/$(CORNER) --wakeup $(RUNS)/wakeup/$(CORNER)
+	$(PYTHON) -m measure.plots doc/plots --ac $(RUNS)/ac/$(CORNER) --model $(RUNS)/model/$(CORNER) --wakeup $(RUNS)/wakeup/$(CORNER)
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/faiga_core.gds doc/plots/core_layout.png
 
 codestep: $(VENV)/done
 	scripts/run_block.sh benches/codestep.sp $(CORNER) measure.codestep
 	$(PYTHON) -m measure.plots doc/plots --codestep build/blocks/codestep/$(CORNER)
 
-# the model's eye joins here once the eye target exists
-# datasheet: eye
-datasheet: plots
+datasheet: plots eye
 	$(PYTHON) -m measure.plots doc/plots --return-loss $(RUNS)/sp/$(CORNER) --noise $(NOISE_RUN) \
 	  --codestep build/blocks/codestep/$(CORNER)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from measure import settle
+from measure import icarus, psd, settle, tone
 from measure.data import load_columns, load_waves, print_figures
 from measure.fit import fit_poles, fit_thermal, second_order, thermal
 
@@ -19,6 +19,7 @@ STEP_POINTS = (1, 4, 7, 10, 13, 18)
 STEP_START = 0.52e-9
 RELEASE = 5e-9
 NOISE_AT = 10e9
+TONE_V = 0.01
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                         r"no such command|is not a valid|undefined parameter|unable to open", re.I)
 
@@ -193,6 +194,23 @@ def worst_difference(model_db, macro_db):
     return float(error[code]), code
 
 
+def model_gains(executable, params, folder):
+    """Gain in dB of the model at 1 GHz at every code, noise off."""
+    gains = []
+    for code in CODES:
+        time, output = icarus.run(executable, params, folder / "tone.txt", code, ns=6, sample_ps=1.0, from_ns=2,
+                                  tone=(TONE_V, 1.0))
+        gains.append(20 * np.log10(abs(tone.amplitude(time, output, 1e9)) / TONE_V))
+    return np.array(gains)
+
+
+def model_noise(executable, params, folder, code):
+    """Output noise density of the model at 10 GHz with no input, fixed seed."""
+    time, output = icarus.run(executable, params, folder / "noise.txt", code, ns=82, noise=1, seed=1,
+                              sample_ps=1.0, from_ns=1)
+    return psd.density(time, output, NOISE_AT, band=4e9, segment=1e-9)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -207,7 +225,12 @@ def main():
     macro_db = 20 * np.log10(complete(echoed(macro_text, "code", "gain"), 32, "macro gain"))
     chain_db = 20 * np.log10(complete(echoed(blocks_text, "code", "gain"), 32, "blocks gain"))
 
+    executable = icarus.compile_model(folder / "model")
+    params = folder / "faiga.params"
+    model_db = model_gains(executable, params, folder / "model")
+
     figures = {}
+    figures["gain_error_db"], figures["gain_error_code"] = worst_difference(model_db, macro_db)
     figures["composed_error_db"], figures["composed_error_code"] = worst_difference(composed_db, macro_db)
     figures["blocks_error_db"], _ = worst_difference(chain_db, macro_db)
     figures["difference_bottom_mv"] = difference[0] * 1e3
@@ -216,6 +239,10 @@ def main():
     figures["overshoot_db"] = values["overshoot_db"]
     figures["noise_macro_bottom_nv"] = noise_at(folder / "noise_macro_0.txt") * 1e9
     figures["noise_macro_top_nv"] = noise_at(folder / "noise_macro_31.txt") * 1e9
+    figures["noise_model_bottom_nv"] = model_noise(executable, params, folder / "model", 0) * 1e9
+    figures["noise_model_top_nv"] = model_noise(executable, params, folder / "model", 31) * 1e9
+    np.savetxt(folder / "gain_codes.txt", np.column_stack([list(CODES), macro_db, model_db, composed_db]),
+               header="code macro_db model_db composed_db", fmt="%.6g")
     print_figures(figures)
 
 

@@ -12,7 +12,6 @@ import numpy as np
 from measure import codestep, return_loss, settle
 from measure.ac import group_delay, magnitude_db
 from measure.data import load_ac, load_columns, load_waves, print_figures
-from measure.mu import differential, load_four_port
 
 CODES = {"top": 31, "mid": 16, "bottom": 0}
 SIZE = (6, 3.6)
@@ -42,11 +41,12 @@ def extracted(cells):
 def source(folder):
     """The run that wrote a bench folder, its day and corner, and the core netlist it simulated."""
     folder = Path(folder)
+    log = "command.log" if (folder / "command.log.cmd").exists() else "run.log"
     try:
-        day = datetime.date.fromtimestamp((folder / "run.log").stat().st_mtime).isoformat()
+        day = datetime.date.fromtimestamp((folder / log).stat().st_mtime).isoformat()
     except OSError as error:
         raise ValueError(f"{folder}: {error}") from None
-    if (folder / "run.log.cmd").exists():
+    if (folder / f"{log}.cmd").exists():
         # a signoff run leaves report.json two levels above spec, signoff sim does not
         tool = "signoff run" if (folder.parents[2] / "report.json").exists() else "signoff sim"
         netlist = "extracted core" if extracted(folder / "cells.spice") else "schematic"
@@ -106,15 +106,14 @@ def frequency_plots(folder, output):
 
 
 def code_plot(folder, output):
-    codes, gains = range(32), []
-    for code in codes:
-        frequency, s = load_four_port(folder / f"sp_{code:02d}.txt")
-        dd = differential(frequency, s)
-        gains.append(float(np.interp(9.0, np.log10(frequency), 20 * np.log10(np.abs(dd[:, 1, 0])))))
+    """Gain at 1 GHz against code, transistors and model, from the model bench."""
+    table = load_columns(Path(folder) / "gain_codes.txt", 4, min_rows=32)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(codes, gains, "o-")
-    axis.set(xlabel="gain code", ylabel="|Sdd21| at 1 GHz (dB)")
-    axis.set_title(f"gain against code\n{source(folder)}", fontsize="medium")
+    axis.plot(table[:, 0], table[:, 1], "o", label="macro, AC")
+    axis.plot(table[:, 0], table[:, 2], "-", label="model, Icarus")
+    axis.set(xlabel="gain code", ylabel="gain at 1 GHz (dB)")
+    axis.set_title(f"gain against code, loaded\n{source(folder)}", fontsize="medium")
+    axis.legend()
     save(figure, axis, output, "gain_code")
 
 
@@ -184,7 +183,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from bench run folders (BENCH/CORNER)")
     parser.add_argument("output", type=Path)
     parser.add_argument("--ac", type=Path)
-    parser.add_argument("--sp", type=Path)
+    parser.add_argument("--model", type=Path, help="a model bench folder")
     parser.add_argument("--return-loss", type=Path, help="an sp bench folder")
     parser.add_argument("--wakeup", type=Path)
     parser.add_argument("--noise", type=Path)
@@ -192,7 +191,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     steps = [
         (args.ac, frequency_plots),
-        (args.sp, code_plot),
+        (args.model, code_plot),
         (args.return_loss, return_loss_plot),
         (args.noise, noise_plot),
         (args.wakeup, wakeup_plot),

@@ -64,6 +64,8 @@ The wire budget comes from the plan: at most 16 fF on midp and midn, 10 fF on ou
 
 The load nets exceed the budget by about 14 fF a side, mostly the two halves of the load joined across the axis, the follower's base-resistor head and the straps that keep the load wiring near 0.5 ohm. The follower-output nets join the follower's emitter strip and the base strips and base lines of four output-pair devices in two rows, and the pair-collector nets the emitter strips and stacks of eight steering and cascode devices and their Metal5 plane; both are low-impedance nodes, and their budget of 10 fF was not met. The bandwidth rows are met with this extraction: core_bw_top is 21.21 GHz at slow_hot, and the macro's bw_top 21.21 GHz (both from `signoff run` on the extracted core).
 
+The load nets weigh most. With every extracted capacitor of a net pair removed from a copy of the macro's ac deck at slow_rbcs_hot (2026-12-21, extracted core, code 31), bw_top rises from 20.04 GHz by 2.8 GHz for midp and midn, 0.7 GHz for efp and efn and 0.3 GHz for emp and emn, and by 4.7 GHz with all wiring removed. A variant that replaced the steering Metal5 plane by one strap per row, joined the replica collectors at the base-resistor taps and narrowed the channel tracks took 3 to 9 fF off the emitter nets and 2 fF off the load nets and gave 0.22 GHz at slow_hot. It was not kept, because its straps put 0.6 to 1.0 ohm between the pair collector and each cascode, which the C-only extraction does not see (see the note on the crossing group delay).
+
 ## Checks
 
 `signoff run signoff/faiga_core.toml` runs the kit's KLayout DRC deck (zero errors), Magic and netgen LVS (match) and the C-only extraction, and the core bench at five corners on the extracted netlist. The planted layout fault `tests/faults/cml_strap_short.patch` stops the emitter straps of four output-pair devices short of their emitters, and LVS refuses it.

@@ -40,7 +40,7 @@ The simulator is not changed. The ac bench takes group delay below 3 GHz from a 
 
 ## Attempts at the thermal step
 
-Each attempt changed a scratch copy of the core's schematic netlist (no wire loads) and ran the macro's ac bench through `scripts/run_block.sh benches/ac.sp CORNER measure.ac` on 2026-12-21, or the output-stage block bench where stated. The first row is the same run on the core as signed off. On the extracted core the overlap of that design is 0.150 ps at fast_cold and bw_top 21.21 GHz at slow_hot (`signoff run signoff/faiga.toml`), so the extraction takes about 5 GHz off the schematic's bandwidth.
+Each attempt changed a scratch copy of the core's schematic netlist (no wire loads) and ran the macro's ac bench through `scripts/run_block.sh benches/ac.sp CORNER measure.ac` on 2026-12-21, or the output-stage block bench where stated. Attempt 4 changed a copy of the layout script and ran on its extracted core through `signoff sim signoff/faiga.toml ac --corner slow_hot,fast_cold`. The first row is the same run on the core as signed off. On the extracted core the overlap of that design is 0.150 ps at fast_cold and bw_top 21.21 GHz at slow_hot (`signoff run signoff/faiga.toml`), so the extraction takes about 5 GHz off the schematic's bandwidth.
 
 | Attempt | Low-frequency step at fast_cold, top / middle / bottom (dB) | Overlap at fast_cold (ps) | bw_top at slow_hot (GHz) | Outcome |
 |---|---|---|---|---|
@@ -48,5 +48,7 @@ Each attempt changed a scratch copy of the core's schematic netlist (no wire loa
 | 1: output followers Nx = 5 instead of 10, for a larger cooling term of their own | output-stage bench: 0.303 against 0.315 | not run | output-stage bench: 24.5 against 29.6 | the followers' term is too small to matter, and their ohmic emitter resistance costs bandwidth; not kept |
 | 2: output pair six devices a side instead of four, the same current | 0.378 / 0.519 / 0.248 | 0.119 | 21.22 | the step falls with the pair's area and the bandwidth with it; not kept |
 | 3: 30 ohm between each load and its cascodes (rppd w = 10 um, l = 1.03 um), so the cascodes' power falls as their current rises | 0.483 / 0.405 / 0.361 | 0.106, at the top code | 24.68 | the middle code's step falls by 0.23 dB, the top code's not at all; 1.5 GHz lost; not kept |
+| 4: less wiring capacitance in the drawn core (a 3 um Metal5 strap per steering row in place of the slotted plane, the replica collectors joined at the base-resistor taps, narrower and wider-spaced channel tracks), extracted layout | 0.486 / 0.656 / 0.362 | 0.150 | 21.43 | the overlap does not move; the straps put 0.6 to 1.0 ohm that the C-only extraction cannot see between the pair collector and each cascode, so the variant is not kept |
+| 4 with the emitter capacitor at 250 fF a side, extracted layout | 0.487 / 0.656 / 0.363 | 0.150 | 20.45 | the overlap does not move; not kept |
 
-Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. The row stays on the pending list with its best figure, 0.150 ps at fast_cold on the extracted core. A way remains through the drawn core's wiring: the follower emitters (efp, efn) and the gain cell's pair-collector nodes (emp, emn) carry 51 to 59 fF and midp 31 fF, against budgets of 10 and 16 fF (see the layout page), and bandwidth won back there could pay for attempt 3 and part of attempt 2.
+Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. Attempt 4 shows that the drawn core's wiring cannot pay for that: removing every extracted capacitance of efp and efn from the slow_rbcs_hot deck gives back 0.7 GHz at the top code, of emp and emn 0.3 GHz, and of all wiring 4.7 GHz, most of it on midp and midn (see the layout page). Attempt 4 changes the thermal step not at all, so the overlap is set by the output pair's and cascodes' self-heating and by the simulator's sign error, not by the wiring. The row stays unmet with its best figure, 0.150 ps at fast_cold on the extracted core.

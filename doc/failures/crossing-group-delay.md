@@ -17,7 +17,7 @@ The zero's capacitance was raised from 235 to 280 fF a side to hold bw_top at sl
 
 ## Attempts
 
-Each attempt changed a scratch copy of the core's schematic netlist and ran the macro's ac bench through `scripts/run_block.sh benches/ac.sp CORNER measure.ac` on 2026-12-21. The schematic reads gd_bottom 0.13 ps lower at fast_rwcs_cold and bw_top 4.8 GHz higher at slow_rbcs_hot than the extracted core (6.08 ps and 20.04 GHz), so a fix must keep the schematic's bw_top above about 24.8 GHz there.
+Each attempt changed a scratch copy of the core's schematic netlist and ran the macro's ac bench through `scripts/run_block.sh benches/ac.sp CORNER measure.ac` on 2026-12-21. Attempt 4 changed a copy of the layout script and ran on its extracted core, through `signoff sim signoff/faiga.toml ac --corner slow_hot,fast_cold` and copies of those two decks with only the resistor and capacitor libraries changed. The schematic reads gd_bottom 0.13 ps lower at fast_rwcs_cold and bw_top 4.8 GHz higher at slow_rbcs_hot than the extracted core (6.08 ps and 20.04 GHz), so a fix must keep the schematic's bw_top above about 24.8 GHz there.
 
 | Attempt | gd_bottom at fast_rwcs_cold (ps) | bw_top at slow_rbcs_hot (GHz) | Outcome |
 |---|---|---|---|
@@ -25,5 +25,7 @@ Each attempt changed a scratch copy of the core's schematic netlist and ran the 
 | 1: output pair six devices a side, for a smaller thermal step | 6.02 | not run; 21.22 at slow_hot | the step at code 0 falls by 0.11 dB, but the high-frequency rise grows; not kept |
 | 2: 30 ohm between each load and its cascodes | 5.61 | 23.58 | 1.3 GHz lost; not kept |
 | 3: emitter capacitor 250 fF a side instead of 280 (cap_cmim 9.13 um square) | 5.45 | 24.00 | 0.9 GHz lost; not kept |
+| 4: less wiring capacitance in the drawn core (see the note on self-heating in AC and transient), extracted layout | 6.02 | 20.24 | 0.20 GHz won back, too little for attempt 3; the steering straps add 0.6 to 1.0 ohm that no simulation sees; not kept |
+| 4 with attempt 3's 250 fF emitter capacitor, extracted layout | 5.48 | 19.59 | bw_top misses by 0.41 GHz (20.45 GHz at slow_hot); not kept |
 
-Each change that lowers the variation at fast_rwcs_cold costs bandwidth at the slow corners that the extracted core does not have. The case stays on the pending list as crossing_gd_bottom, best figure 6.08 ps on the extracted core. Attempt 3 would meet it if the drawn core won back about 1 GHz at slow_rbcs_hot, which its wiring capacitance above budget (see the layout page) leaves room for.
+Each change that lowers the variation at fast_rwcs_cold costs bandwidth at the slow corners that the extracted core does not have. With attempt 4's layout the 250 fF capacitor costs 0.65 GHz at slow_rbcs_hot, so about 0.4 GHz more would be needed, which only midp and midn could give (about 4 fF less on each), and their wiring is held short to keep about 0.5 ohm in series with the loads. The case stays on the pending list as crossing_gd_bottom, unmet after four recorded attempts, best figure 6.08 ps on the extracted core as signed off.
