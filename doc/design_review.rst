@@ -40,8 +40,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-6
      - A closed-form model misses the transistors by up to 10 dB at code 0.
      - blocks
-     - The model will take its gain per code from block runs. The model is not built yet and stands on the pending list.
-     - row model_gain (pending)
+     - The model takes its gain per code from block runs at the same corner: the control difference at the core's pins from the model bench's own DC run of bias mirror, DAC and core, and the gain of input buffer and core swept against that difference.
+     - row model_gain at every corner; planted fault gain_bits_crossed
    * - DR-7
      - Faults, DRC, LVS and extraction push CI past its 30-minute aim on two cores.
      - minor
@@ -80,8 +80,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C-4
      - Model noise scaled from the top code is far too low at low gain, because noise arising after the steering is not attenuated.
      - risks a row
-     - The model must add code-dependent output noise from .noise at every code. Not built yet and listed as pending.
-     - pending list (model_noise)
+     - The model adds output noise whose density at each of the 32 codes comes from .noise at the output of the model bench's blocks.
+     - model bench: noise_model_* beside noise_macro_* at codes 0 and 31
    * - R-1
      - ngspice 45's AC, .noise and .sp stamp the VBIC self-heating feedback with the wrong sign. On the macro at tt and code 31 the group-delay variation was 2.17 ps by transient and 3.62 ps by AC, and the steering collector resistors had been tuned on AC.
      - risks a row
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-12
      - A control difference taken from the DAC alone misses the core's base current on the vctrl leg, so the model would miss by 0.8 to 1.5 dB with no fault planted.
      - blocks
-     - The model is to take the control difference at the core's pins from one DC run of bias mirror, DAC and core. The model is not built yet.
-     - row model_gain (pending)
+     - The model bench takes the control difference at the core's pins from one DC run of bias mirror, DAC, input buffer and core wired in its own deck, not through the top level. The core's gain is swept against that difference with the sink's current returned to the ladder top (see the failure note on the model sweep).
+     - row model_gain at every corner; planted fault gain_bits_crossed
    * - DR-13
      - Splitting only the cascode and steering devices leaves the DAC's PTAT core, a third of the code-0 gain spread, and costs bandwidth for every extra instance.
      - risks a row
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-14
      - The model was to take the wakeup bench's settling time, but benches share no results.
      - blocks
-     - The model bench is to run its own wake-up transient of bias mirror, DAC and core. The model is not built yet.
-     - row model_gain (pending), model on the pending list
+     - The model bench runs its own wake-up transient of bias mirror, DAC, input buffer and core at code 0 and writes wake_ns and overshoot_db into the model's parameters.
+     - model bench: model.wake_ns, model.overshoot_db; model/check.sv in make test
    * - DR-15
      - A step response at 0.5 ps over 41 ns costs about 4 minutes a run, and a planted fault on the ac bench would rerun it at five corners.
      - minor

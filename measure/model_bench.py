@@ -53,11 +53,13 @@ def write_deck(name, folder, header, netlist):
 
 def simulate(deck):
     """Runs one deck in its folder; any error line or a failed run raises."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    log, messages = deck.with_suffix(".log"), deck.with_suffix(".err")
+
+    # stderr goes to its own file, because its notes can land in the middle of an echoed line
+    with open(log, "w") as out, open(messages, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err)
     text = log.read_text()
-    errors = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    errors = [line for line in (text + messages.read_text()).splitlines() if ERROR_LINE.search(line)]
     if done.returncode != 0 or errors:
         raise RuntimeError(f"{deck.name} failed: {(errors or ['exit code %d' % done.returncode])[:3]}")
     return text

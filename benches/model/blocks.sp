@@ -43,11 +43,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * buffer and core against the control difference, code 0 and the sink swept
+* the sink is altered rather than reparsed, which saves a reset a point
 alterparam code=0
+reset
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let current = $point*200e-6-0.25e-3
-  alterparam isweep=$&current
-  reset
+  alter isweep dc = $&current
+  alter itop dc = $&current
   op
   let difference = v(vctrl)-v(vcas)
   echo "point $point difference $&difference"
