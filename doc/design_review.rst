@@ -85,8 +85,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - R-1
      - ngspice 45's AC, .noise and .sp stamp the VBIC self-heating feedback with the wrong sign. On the macro at tt and code 31 the group-delay variation was 2.17 ps by transient and 3.62 ps by AC, and the steering collector resistors had been tuned on AC.
      - risks a row
-     - The ac bench takes group delay below 3 GHz from a small-signal step response (41 ns at 5 ps) and AC above, and prints their largest difference over 2 to 3 GHz. The low-frequency steps of the gain cell and output stage are taken by transient, and the steering collector resistors were re-chosen on them (60 ohm, then 68 ohm after the crossings). The difference misses 0.1 ps at three corners (0.148 ps at fast_cold), because AC's own thermal error is still that large at 2 GHz; the row is pending with that analysis.
-     - rows gd_top, gd_mid, gd_bottom (step response); gd_overlap (pending)
+     - The ac bench takes group delay below 3 GHz from a small-signal step response (41 ns at 5 ps) and AC above, and prints their largest difference over 2 to 3 GHz. The low-frequency steps of the gain cell and output stage are taken by transient, and the steering collector resistors were re-chosen on them (60 ohm, then 68 ohm after the crossings). The difference misses 0.1 ps at three corners (0.150 ps at fast_cold), because AC's own thermal error is still that large at 2 GHz. Four recorded attempts did not close it, and the row stays printed as unmet with that analysis.
+     - rows gd_top, gd_mid, gd_bottom (step response); gd_overlap (unmet, on the pending list)
    * - R-2
      - The kit draws each npn13G2 instance's area with its own 10% sigma, so the code-0 gain had 0.87 dB sigma and one of 30 samples reached +0.19 dB.
      - risks a row

@@ -45,16 +45,16 @@ Figures from the `signoff run signoff/faiga.toml` made for this revision on 2026
 | Supply current in power-down at 85 C, bench reference excluded | at most 50 uA | 0.44112 uA | slow_cold temp=85 | met (extracted core) |
 | Largest collector-emitter voltage of any HBT, in every state | at most 1.6 V | 1.4736 V | slow_cold | met (extracted core) |
 | Least Rollett mu of the differential two-port, 10 MHz to 100 GHz, every code | at least 1 | 1.0402 | fast_cold | met (extracted core) |
-| Largest gain difference between the model and the transistors, every code | at most 0.5 dB | not built | | pending: the model is not built yet |
+| Largest gain difference between the model and the transistors, every code | at most 0.5 dB | 0.0042969 dB | slow_cold | met (extracted core) |
 | Untrimmed differential output offset, top code, mean and 3 sigma, reported | between -50 and 50 mV | 349.61 mV | tt, 3sigma of 30 samples | missed, stretch (extracted core) |
 | Gain at 1 GHz, bottom code, every fixed-seed mismatch sample | at most 0 dB | -0.73964 dB | tt sample 4 | met (extracted core) |
 | Group-delay difference between the step response and AC, 2 to 3 GHz, worst code | at most 0.1 ps | 0.14978 ps | fast_cold | missed, pending (extracted core) |
 
 The core's own configuration, `signoff run signoff/faiga_core.toml` of the same revision, passes DRC, LVS and extraction, catches its planted layout fault and gives core_bw_top of 21.21 GHz at slow_hot (at least 20 GHz), driven through the input buffer and bias and loaded as in the macro. It also prints the extracted capacitance of the budgeted nets against the wire budget as stretch rows; the layout notes list them.
 
-Rows not yet met, and parts not yet built, stand in `signoff/pending` with their reasons: the model and its rows, and gd_overlap, whose 0.15 ps is AC's own inverted self-heating term at 2 GHz (see the note on self-heating in AC and transient). The crossings outside the sign-off corners add one listed miss, crossing_gd_bottom: 6.08 ps of group-delay variation at code 0 at fast_rwcs_cold on the extracted core, against 6 ps (see the crossings page). Both stay unmet after three recorded attempts each, which lowered them only at a bandwidth cost that the drawn core cannot pay. The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size. On release from power-down the largest period amplitude lies at most 0.013 dB above its final value (wakeup.overshoot_db, fast_cold, code 0), so the gain approaches its final value from below.
+Rows not yet met stand in `signoff/pending` with their reasons: gd_overlap, whose 0.15 ps is AC's own inverted self-heating term at 2 GHz (see the note on self-heating in AC and transient), and, from the crossings outside the sign-off corners, crossing_gd_bottom: 6.08 ps of group-delay variation at code 0 at fast_rwcs_cold on the extracted core, against 6 ps (see the crossings page). Both stay unmet after four recorded attempts each, which lowered them only at a bandwidth cost that the drawn core cannot pay, or not at all. Every part of the specification is built. The stretch rows (bandwidth at least 25 GHz, and output offset) gate nothing and are printed by the run. The untrimmed offset is large because the kit's HBT mismatch model draws every instance's area with a 10% sigma, whatever its size. On release from power-down the largest period amplitude lies at most 0.013 dB above its final value (wakeup.overshoot_db, fast_cold, code 0), so the gain approaches its final value from below.
 
-The plots below come from the same run at tt, with the extracted core. The gain against code is |Sdd21| of the sp bench, with the macro alone between 50 Ω ports, so it reads about 1 dB above the loaded gain. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. Where the run holds the ac bench's spliced curve, the plot takes group delay below 3 GHz from the step response, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
+The plots below come from the same run at tt, with the extracted core, and `doc/datasheet.md` holds the rest. The gain against code is the loaded gain at 1 GHz from the model bench's AC of the whole macro, with the model's gain over it. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. Where the run holds the ac bench's spliced curve, the plot takes group delay below 3 GHz from the step response, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
 
 ![gain](doc/plots/gain.png)
 ![group delay](doc/plots/group_delay.png)
@@ -119,6 +119,7 @@ Each row's bench is a plain ngspice deck in `benches/` that drives the macro thr
 | sp | 4-port .sp at all 32 codes | mu_min |
 | offset | operating point at code 31, one mismatch sample a run | vos_mv |
 | match | AC at code 0, one mismatch sample a run | gain_bottom_db |
+| model (command, `measure/model_bench.py`) | block runs of bias mirror, DAC, input buffer and core wired in the bench, the macro's AC and .noise at every code, the model in Icarus | gain_error_db, the model's and the macro's output noise at codes 0 and 31, wake_ns, overshoot_db |
 | codestep (run_block.sh, schematic) | transient at 1 GHz, every gain pin switched with 50 ps edges at 10 ns, 31 to 0 and then 0 to 31 | per direction: gain error 2 ns after the change, time to stay within 0.5 dB of the final gain |
 | core (core configuration) | AC at code 31 of the macro's blocks around the core | core.bw_top_ghz |
 | wiring (core configuration) | reads the extracted core netlist | capacitance of the budgeted nets and of each pair |
@@ -127,8 +128,8 @@ The codestep bench is not a sign-off row and runs on the schematic core. It sets
 
 ## Model
 
-`model/faiga.sv` is the macro's real-number SystemVerilog view for chip simulations, run in Icarus (`iverilog -g2012`). Its parameters are made at each corner by the model bench from block runs, and its gain agrees with the transistors within MODEL_AGREEMENT at every code. `doc/model.md` describes its equations, parameter file, testbenches and PAM-4 eye, and `doc/datasheet.md` gives its agreement figures.
+`model/faiga.sv` is the macro's real-number SystemVerilog view for chip simulations, run in Icarus (`iverilog -g2012`). Its parameters are made at each corner by the model bench from block runs, and its gain agrees with the transistors within 0.005 dB at every code and corner (model.gain_error_db, largest 0.0043 dB at slow_cold in the run above). `doc/model.md` describes its equations, parameter file, testbenches and PAM-4 eye, and `doc/datasheet.md` gives its agreement figures.
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the rows that cover them. `doc/layout.md` describes the core's floorplan and matching, its wire resistances and its extracted capacitance against the wire budget. `doc/crossings.md` records the runs at the crossings outside the sign-off corners. `doc/failures/` holds a short note for each design failure met, with its cause, its fix and the attempts made.
+`doc/datasheet.md` is the reference for placing the macro: pins, operating conditions, the electrical table with margins, curves, power-down and wake-up, gain settling after a code change, offset and the model's agreement. `doc/model.md` describes the model, its parameter file, the model bench and the eye. `doc/design_review.rst` holds the review findings and the rows that cover them. `doc/layout.md` describes the core's floorplan and matching, its wire resistances and its extracted capacitance against the wire budget. `doc/crossings.md` records the runs at the crossings outside the sign-off corners. `doc/failures/` holds a short note for each design failure met, with its cause, its fix and the attempts made.

@@ -82,7 +82,7 @@ The control difference printed by the bias_dac bench is that of the DAC alone. I
 | slow_rbcs_cold | thd_bottom | -31.66 dBc | at most -30 dBc | met |
 | slow_rbcs_hot | thd_bottom | -31.95 dBc | at most -30 dBc | met |
 
-The group-delay variation at the bottom code misses by 0.08 ps at fast_rwcs_cold on the extracted core (5.95 ps on the schematic). That crossing differs from the fast_cold sign-off corner (3.31 ps, extracted) only in the passives, which sit at their wcs end; the cause and three recorded attempts are in the failure note on the crossing group delay. The bandwidth at slow_rbcs_hot, where the passives sit at the bcs end, clears the limit by 0.04 GHz, and each attempt that lowered the variation (a 250 fF emitter capacitor gave 5.45 ps on the schematic) cost between 0.9 and 1.3 GHz there, so the case stays listed.
+The group-delay variation at the bottom code misses by 0.08 ps at fast_rwcs_cold on the extracted core (5.95 ps on the schematic). That crossing differs from the fast_cold sign-off corner (3.31 ps, extracted) only in the passives, which sit at their wcs end; the cause and four recorded attempts are in the failure note on the crossing group delay. The bandwidth at slow_rbcs_hot, where the passives sit at the bcs end, clears the limit by 0.04 GHz, and each attempt that lowered the variation (a 250 fF emitter capacitor gave 5.45 ps on the schematic) cost between 0.9 and 1.3 GHz there, so the case stays listed.
 
 The bottom-code THD, which failed at fast_rwcs_hot with 75 ohm steering collector resistors, is met at every crossing with 68 ohm; the extracted core's worst is -30.33 dBc at fast_hot_vmin.
 

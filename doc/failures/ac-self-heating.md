@@ -30,7 +30,7 @@ The small-signal load of the VBIC thermal branch in ngspice 45's AC analysis doe
 ## Consequence
 
 - Group delay from 0.3 GHz, low-frequency gain steps and any sizing tuned on them are wrong by AC. The steering collector resistors had been sized on AC (see the note on the steering resistors).
-- The error falls as the square of frequency but is still up to 0.15 ps at 2 GHz. The row gd_overlap compares the two methods over 2 to 3 GHz against 0.1 ps. On the extracted core (`signoff run signoff/faiga.toml`) it misses at three of five corners, worst 0.148 ps at fast_cold at the middle code, although the step response agrees within 0.02 ps up to 3 GHz with a 1 ps-step run and within 0.001 ps with a 100 ns record. The row stays on the pending list.
+- The error falls as the square of frequency but is still up to 0.15 ps at 2 GHz. The row gd_overlap compares the two methods over 2 to 3 GHz against 0.1 ps. On the extracted core (`signoff run signoff/faiga.toml`) it misses at three of five corners, worst 0.150 ps at fast_cold at the middle code, although the step response agrees within 0.02 ps up to 3 GHz with a 1 ps-step run and within 0.001 ps with a 100 ns record. The row stays on the pending list.
 - For a thermal pole-zero pair with a low-frequency step of ε (as a fraction of the gain) and its pole at ωp, the group delay well above the pole is ε·ωp/ω². AC shows the pair with the wrong sign, so its error is twice that: with ε = 7.8% (0.65 dB, fast_cold, middle code) and ωp = 2π·30 MHz it is 0.15 ps at 2 GHz, as measured. The overlap stays under 0.1 ps only where the step is below about 5% (0.43 dB) at every corner and code. The step is set by the self-heating of the output pair, and at the middle code also by the cascodes, which carry three times the current density of the steering devices beside them. Halving it would take about twice the devices in both, adding their capacitance to nodes where the extracted core has about 1.2 GHz of bandwidth margin at slow_hot. The attempts below bear this out.
 - Noise at 10 GHz, gain at 1 GHz and bandwidth lie far above the thermal corner. They were not checked against a transient.
 
