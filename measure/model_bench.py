@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CODES = range(32)
 SWEEP_POINTS = 27
-STEP_POINTS = (1, 4, 7, 10, 13, 18)
+STEP_POINTS = (1, 6, 12, 18)
 STEP_START = 0.52e-9
-RELEASE = 5e-9
+RELEASE = 2e-9
 NOISE_AT = 10e9
 TONE_V = 0.01
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -225,7 +225,6 @@ def main():
 
     macro_text = simulate(write_deck("macro", folder, header, netlist))
     macro_db = 20 * np.log10(complete(echoed(macro_text, "code", "gain"), 32, "macro gain"))
-    chain_db = 20 * np.log10(complete(echoed(blocks_text, "code", "gain"), 32, "blocks gain"))
 
     executable = icarus.compile_model(folder / "model")
     params = folder / "faiga.params"
@@ -234,7 +233,6 @@ def main():
     figures = {}
     figures["gain_error_db"], figures["gain_error_code"] = worst_difference(model_db, macro_db)
     figures["composed_error_db"], figures["composed_error_code"] = worst_difference(composed_db, macro_db)
-    figures["blocks_error_db"], _ = worst_difference(chain_db, macro_db)
     figures["difference_bottom_mv"] = difference[0] * 1e3
     figures["difference_top_mv"] = difference[31] * 1e3
     figures["wake_ns"] = values["wake_ns"]

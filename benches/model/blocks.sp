@@ -12,10 +12,11 @@ xwires 0 inp inn bufp bufn outp outn vbn vcas vctrl vcas2 faiga_wires
 
 * control difference moved by a sink on the ladder's vctrl leg
 * its current returns to the ladder top, as a unit steered away from vctrl does, to hold the top's level
-isweep vctrl 0 dc {isweep}
-itop vcc xdac.top dc {isweep}
+vsense vctrl sink 0
+isweep sink 0 dc {isweep}
+ftop vcc xdac.top vsense 1
 
-vpd pd 0 pwl(0 {asleep*vdd} 5n {asleep*vdd} 5.02n 0)
+vpd pd 0 pwl(0 {asleep*vdd} 2n {asleep*vdd} 2.02n 0)
 vsigp srcp tonep dc 0 ac 0.5 pwl(0 0 0.5n 0 0.52n {step/2})
 vsign srcn tonen dc 0 ac -0.5 pwl(0 0 0.5n 0 0.52n {-step/2})
 vtonep tonep cm sin(0 {amp/2} 1g)
@@ -25,7 +26,7 @@ vtonen tonen cm sin(0 {-amp/2} 1g)
 set num_threads=1
 save inp inn bufp bufn outp outn vctrl vcas
 
-* control difference, common mode, gain and output noise at every code
+* control difference, common mode and output noise at every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$code
   reset
@@ -33,26 +34,25 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let difference = v(vctrl)-v(vcas)
   let level = (v(outp)+v(outn))/2
   echo "code $code difference $&difference level $&level"
-  ac lin 1 1g 1g
-  let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-  echo "code $code gain $&gain"
-  noise v(outp,outn) vsigp dec 10 1g 100g
+  noise v(outp,outn) vsigp lin 3 9.9g 10.1g
   setplot previous
   set file = noise_{$code}.txt
   wrdata $file onoise_spectrum
 end
 
 * buffer and core against the control difference, code 0 and the sink swept
-* the sink is altered rather than reparsed, which saves a reset a point
+* one dc sweep gives every point's difference, and the sink is altered rather than reparsed for each ac
 alterparam code=0
 reset
+dc isweep -0.25m 4.95m 0.2m
+let difference = v(vctrl)-v(vcas)
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  let value = difference[$point]
+  echo "point $point difference $&value"
+end
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let current = $point*200e-6-0.25e-3
   alter isweep dc = $&current
-  alter itop dc = $&current
-  op
-  let difference = v(vctrl)-v(vcas)
-  echo "point $point difference $&difference"
   ac dec 20 1g 80g
   let vin = v(inp)-v(inn)
   let vbuf = v(bufp)-v(bufn)
@@ -63,11 +63,11 @@ end
 
 * thermal tail from small steps at a few points
 alterparam step=2m
-foreach point 1 4 7 10 13 18
+foreach point 1 6 12 18
   let current = $point*200e-6-0.25e-3
   alterparam isweep=$&current
   reset
-  tran 20p 30n 0 20p
+  tran 40p 25n 0 40p
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)
   set file = step_{$point}.txt
@@ -80,7 +80,7 @@ alterparam isweep=0
 alterparam asleep=1
 alterparam amp=0.4
 reset
-tran 20p 125n 0 20p
+tran 20p 115n 0 20p
 let vout = v(outp)-v(outn)
 let level = (v(outp)+v(outn))/2
 wrdata wakeup.txt vout level

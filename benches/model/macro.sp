@@ -10,22 +10,34 @@ vsign srcn cm dc 0 ac -0.5
 .control
 set num_threads=1
 save inp inn outp outn
+
+* gain at every code, the pins altered rather than reparsed
+let supply = @vcc[dc]
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code=$code
-  reset
+  let index = $code
+  let pin = floor(index/16)*supply
+  alter vg4 dc = $&pin
+  let pin = (floor(index/8) % 2)*supply
+  alter vg3 dc = $&pin
+  let pin = (floor(index/4) % 2)*supply
+  alter vg2 dc = $&pin
+  let pin = (floor(index/2) % 2)*supply
+  alter vg1 dc = $&pin
+  let pin = (index % 2)*supply
+  alter vg0 dc = $&pin
   ac lin 1 1g 1g
   let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
   echo "code $code gain $&gain"
-  if $code = 0
-    noise v(outp,outn) vsigp dec 10 1g 100g
-    setplot previous
-    wrdata noise_macro_0.txt onoise_spectrum
-  end
-  if $code = 31
-    noise v(outp,outn) vsigp dec 10 1g 100g
-    setplot previous
-    wrdata noise_macro_31.txt onoise_spectrum
-  end
+end
+
+* output noise at the ends, each from its own operating point
+foreach code 0 31
+  alterparam code=$code
+  reset
+  noise v(outp,outn) vsigp lin 3 9.9g 10.1g
+  setplot previous
+  set file = noise_macro_{$code}.txt
+  wrdata $file onoise_spectrum
 end
 .endc
 .end

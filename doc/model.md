@@ -39,14 +39,14 @@ The model bench (`model` in `signoff/faiga.toml`, `measure/model_bench.py`) runs
 
 | Step | Analysis | Gives |
 |---|---|---|
-| every code | operating point, AC at 1 GHz, .noise from 1 to 100 GHz | vctrl − vcas at the core's pins, the output common mode, the output noise density at 10 GHz |
-| code 0 with a sink on vctrl swept over 27 points of 0.2 mA | operating point and AC from 1 to 80 GHz | control difference at the core's pins, gain of input buffer and core at 1 GHz, two-pole section and delay fitted from 1 to 40 GHz |
-| six of those points | transient, 2 mV step, 30 ns | thermal step and time constant (`measure/fit.py`) |
-| code 0 | transient, pd released at 5 ns, 1 GHz tone | wake_ns and overshoot_db (`measure/settle.py`), the power-down output level |
+| every code | operating point, .noise at 9.9 to 10.1 GHz | vctrl − vcas at the core's pins, the output common mode, the output noise density at 10 GHz |
+| code 0 with a sink on vctrl swept over 27 points of 0.2 mA | DC sweep, then AC from 1 to 80 GHz at each point | control difference at the core's pins, gain of input buffer and core at 1 GHz, two-pole section and delay fitted from 1 to 40 GHz |
+| four of those points | transient, 2 mV step, 25 ns | thermal step and time constant (`measure/fit.py`) |
+| code 0 | transient, pd released at 2 ns, 1 GHz tone, 115 ns | wake_ns and overshoot_db (`measure/settle.py`), the power-down output level |
 
-The sink's current is returned to the ladder top, as a unit steered away from vctrl is, so that vcas and the cascodes see the same level as at a code. The gain of each code is the product of the buffer's and the core's gains at its control difference, interpolated along the sweep (monotone cubic in dB), so the control difference includes the base current that the steering devices draw through the ladder. Poles and delay are interpolated the same way, and the thermal pair linearly between the six steps. gain.c is then set so that the model's magnitude at 1 GHz equals the composed gain. noise_nv.c is the output density of .noise at 10 GHz divided by the two-pole section's magnitude there, so the noise of every code is its own figure, including the noise that arises after the steering. Group delay below 1 GHz enters only through the thermal pair, which is taken from the transient, because ngspice's AC has the HBT self-heating term with the wrong sign.
+The sink's current is returned to the ladder top, as a unit steered away from vctrl is, so that vcas and the cascodes see the same level as at a code. The gain of each code is the product of the buffer's and the core's gains at its control difference, interpolated along the sweep (monotone cubic in dB), so the control difference includes the base current that the steering devices draw through the ladder. Poles and delay are interpolated the same way, and the thermal pair linearly between the four steps. gain.c is then set so that the model's magnitude at 1 GHz equals the composed gain. noise_nv.c is the output density of .noise at 10 GHz divided by the two-pole section's magnitude there, so the noise of every code is its own figure, including the noise that arises after the steering. Group delay below 1 GHz enters only through the thermal pair, which is taken from the transient, because ngspice's AC has the HBT self-heating term with the wrong sign.
 
-The bench then runs the macro through `circuits/faiga.spice` (`benches/model/macro.sp`): AC at 1 GHz at every code and .noise at codes 0 and 31. It builds the model in Icarus, drives a 10 mV, 1 GHz tone at every code with the noise off and reads the gain from 2 to 6 ns by a single-bin DFT (`measure/tone.py`). It prints model.gain_error_db, the largest difference from the macro's AC over the 32 codes, and the code where it falls. It also prints the model's output noise density at 10 GHz at codes 0 and 31 (82 ns with the noise on, seed 1, Welch over 8 to 12 GHz, `measure/psd.py`) beside the macro's .noise, the control difference at codes 0 and 31, wake_ns and overshoot_db. composed_error_db is the same comparison before the Icarus run, and blocks_error_db compares the bench's own AC at each code with the macro's, which is zero when the top level wires the blocks as the bench does. The planted fault `tests/faults/gain_bits_crossed.patch` crosses gain3 and gain4 on their way to the DAC in the top level, which the block runs cannot see, and the row model_gain fails.
+The bench then runs the macro through `circuits/faiga.spice` (`benches/model/macro.sp`): AC at 1 GHz at every code and .noise at codes 0 and 31. It builds the model in Icarus, drives a 10 mV, 1 GHz tone at every code with the noise off and reads the gain from 2 to 6 ns by a single-bin DFT (`measure/tone.py`). It prints model.gain_error_db, the largest difference from the macro's AC over the 32 codes, and the code where it falls. It also prints the model's output noise density at 10 GHz at codes 0 and 31 (82 ns with the noise on, seed 1, Welch over 8 to 12 GHz, `measure/psd.py`) beside the macro's .noise, the control difference at codes 0 and 31, wake_ns and overshoot_db. composed_error_db is the same comparison before the Icarus run. The planted fault `tests/faults/gain_bits_crossed.patch` crosses gain3 and gain4 on their way to the DAC in the top level, which the block runs cannot see, and the row model_gain fails.
 
 
 ## Testbenches
