@@ -84,7 +84,7 @@ The group delay below 3 GHz is taken from a small-signal step response of the ma
 
 ## Return loss
 
-From the sp bench of the same run at tt, macro alone between 50 Ω ports. Sdd11 is −15.3 dB or better up to 20 GHz at codes 31, 16 and 0 (worst −15.26 dB at code 31, at 20 GHz). The outputs are open collectors with a 1 kΩ back-termination, so without the next stage's 50 Ω load Sdd22 is −0.70 dB at 20 GHz. The back-termination is there for stability (μ above 1 at every code), and the output match is set by the load.
+From the sp bench of the same run at tt, macro alone between 50 Ω ports. Sdd11 is −15.2 dB or better up to 20 GHz at codes 31, 16 and 0 (worst −15.26 dB at code 31, at 20 GHz). The outputs are open collectors with a 1 kΩ back-termination, so without the next stage's 50 Ω load Sdd22 is −0.70 dB at 20 GHz. The back-termination is there for stability (μ above 1 at every code), and the output match is set by the load.
 
 ![return loss](plots/return_loss.png)
 
@@ -120,16 +120,16 @@ The output offset is not trimmed. At code 31, 30 fixed-seed mismatch samples at 
 | slow_cold | 0.0043 dB | 21.0 / 20.5 nV/√Hz | 24.9 / 24.4 nV/√Hz | 53 ns |
 | slow_hot | 0.0015 dB | 19.1 / 18.8 nV/√Hz | 23.5 / 23.2 nV/√Hz | 52 ns |
 | fast_cold | 0.0029 dB | 19.6 / 19.2 nV/√Hz | 23.7 / 23.2 nV/√Hz | 44 ns |
-| fast_hot | 0.0010 dB | 17.8 / 17.4 nV/√Hz | 22.5 / 22.0 nV/√Hz | 44 ns |
+| fast_hot | 0.0009 dB | 17.8 / 17.4 nV/√Hz | 22.5 / 22.0 nV/√Hz | 44 ns |
 
-The model's gain agrees with the transistors within 0.005 dB at every code and corner (row model_gain, at most 0.5 dB). Its output noise, read from 82 ns of the model's own output by a Welch estimate over 8 to 12 GHz, lies 2 to 3% above the transistors' .noise at codes 0 and 31. The offset is the same at every corner because the bench draws the noise with the same seed, and it lies within the estimate's scatter: eight seeds at tt and code 31 gave 0.93 to 1.02 of the model's set density, 3% standard deviation. The model is linear: it has no compression, so THD and large-signal behaviour come from the transistor benches. A code change takes effect at once in the model, without the thermal creep shown above. The planted fault that crosses gain3 and gain4 at the top level moves the largest difference to 6.4 to 7.8 dB over the five corners in the same run, and the row fails.
+The model's gain agrees with the transistors within 0.005 dB at every code and corner (row model_gain, at most 0.5 dB). Its output noise, read from 82 ns of the model's own output by a Welch estimate over 8 to 12 GHz, lies about 2% above the transistors' .noise at codes 0 and 31. The offset is the same at every corner because the bench draws the noise with the same seed, and it lies within the estimate's scatter: eight seeds at tt and code 31 gave 0.93 to 1.02 of the model's set density, 3% standard deviation. The model is linear: it has no compression, so THD and large-signal behaviour come from the transistor benches. A code change takes effect at once in the model, without the thermal creep shown above. The planted fault that crosses gain3 and gain4 at the top level moves the largest difference to 6.4 to 7.8 dB over the five corners in the same run, and the row fails.
 
 `make eye` runs the model with these parameters on a 25 GBd PAM-4 PRBS11 pattern (1040 symbols of which the first 16 are dropped, 10 ps edges, 400 mVppd out, noise on with the fixed seed 1 plus the code) at codes 31, 16 and 0.
 
 | Code | Eye height, bottom / middle / top | Eye width, bottom / middle / top |
 |---|---|---|
 | 31 | 109.5 / 109.6 / 108.4 mV | 27.6 / 30.5 / 27.4 ps |
-| 16 | 104.4 / 104.4 / 102.4 mV | 27.6 / 29.9 / 27.2 ps |
+| 16 | 104.4 / 104.4 / 102.4 mV | 27.5 / 29.9 / 27.2 ps |
 | 0 | 110.1 / 110.5 / 113.1 mV | 28.0 / 31.0 / 28.2 ps |
 
 ![PAM-4 eyes of the model](plots/eye.png)

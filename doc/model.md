@@ -87,7 +87,7 @@ The eyes below come from the model with `model/faiga_tt.params`, the tt paramete
 | Code | Eye heights, bottom / middle / top | Eye widths, bottom / middle / top |
 |---|---|---|
 | 31 | 109.5 / 109.6 / 108.4 mV | 27.6 / 30.5 / 27.4 ps |
-| 16 | 104.4 / 104.4 / 102.4 mV | 27.6 / 29.9 / 27.2 ps |
+| 16 | 104.4 / 104.4 / 102.4 mV | 27.5 / 29.9 / 27.2 ps |
 | 0 | 110.1 / 110.5 / 113.1 mV | 28.0 / 31.0 / 28.2 ps |
 
 ![PAM-4 eyes of the model](plots/eye.png)
