@@ -24,6 +24,10 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|tim
                         r"no such command|is not a valid|undefined parameter|unable to open", re.I)
 
 
+def subcircuits(path):
+    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text()))
+
+
 def expand(path, defined):
     """Deck lines with includes written out, except circuit files whose subcircuits the netlist defines."""
     lines = []
@@ -31,7 +35,7 @@ def expand(path, defined):
         words = line.split()
         if words and words[0].lower() == ".include":
             target = (Path(path).parent / words[1].strip("\"'")).resolve()
-            names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", target.read_text()))
+            names = subcircuits(target)
             if names and names <= defined:
                 continue
             lines += expand(target, defined)
@@ -43,8 +47,7 @@ def expand(path, defined):
 
 
 def write_deck(name, folder, header, netlist):
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
-    body = expand(DECKS / f"{name}.sp", defined)
+    body = expand(DECKS / f"{name}.sp", subcircuits(netlist))
     text = [body[0], f".include {header}", f".include {netlist}", *body[1:], ".end"]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(text) + "\n")
@@ -99,11 +102,11 @@ def sweep(folder, text):
     gain_db, f0, q, delay = [], [], [], []
     for point in range(SWEEP_POINTS):
         frequency, (vin, vbuf, vout) = load_sweep_ac(folder / f"ac_{point}.txt")
+        if not np.isclose(frequency[0], 1e9):
+            raise ValueError("the sweep's AC does not start at 1 GHz")
         buffer_gain = vbuf / vin
         core_gain = vout / vbuf
         response = buffer_gain * core_gain
-        if frequency[0] != 1e9 and not np.isclose(frequency[0], 1e9):
-            raise ValueError("the sweep's AC does not start at 1 GHz")
         gain_db.append(20 * np.log10(abs(response[0])))
         pole, quality, lag, _ = fit_poles(frequency, response)
         f0.append(pole)
