@@ -74,7 +74,7 @@ make test
 
 `make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the two planted circuit faults. `make test` runs the model's self-checking testbench (`make model-check` alone) and the tests of the measurement code. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make codestep` runs the code-change bench through `scripts/run_block.sh` on the schematic at `CORNER` (tt unless given) and draws its plot. `make model-params` copies the model bench's tt parameters of the last sign-off run into `model/faiga_tt.params`, and `make eye` draws the model's PAM-4 eyes from that file (see the model page). `make plots` redraws the main plots from the last sign-off run and the core picture from the GDS, and `make datasheet` adds return loss, noise, the code change and the eye, and prints the worst Sdd11 and Sdd22 up to 20 GHz at codes 31, 16 and 0. They read the sign-off benches from `RUNS/BENCH/CORNER` (`RUNS` is build/signoff/faiga/spec unless given), the noise spectra from `NOISE_RUN` (the noise bench of `RUNS` unless given) and the code change from build/blocks/codestep/CORNER, and do not rerun them. Each plot's title names the run that made it, its day and corner, and whether the core was extracted or on the schematic. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
 
-`.ci/run` in a clean clone with an empty HOME and nothing beside it took 2387 s on 8 cores on 2026-12-21 (2210 s on the revision before the last change to the model bench) (make test with the model's testbench and 124 tests passed; SIGNOFF OPEN for faiga with gd_overlap pending and both planted circuit faults caught; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it). That is over the 30-minute aim. The model bench takes 5 to 7 minutes a corner and runs ten times, at the five corners and again for its planted fault, and signoff runs four jobs at a time (eight jobs were tried and took 2937 s, as the runs slow each other). The results table above and the datasheet plots come from that run. The model's gain differences agree with the earlier run of this day within 0.0001 dB, and every other figure is equal.
+`.ci/run` in a clean clone with an empty HOME and nothing beside it took 2387 s on 8 cores on 2026-12-21, and 2210 s on the revision before the last change to the model bench (make test with the model's testbench and 124 tests passed; SIGNOFF OPEN for faiga with gd_overlap pending and both planted circuit faults caught; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it). That is over the 30-minute aim. The model bench takes 5 to 7 minutes a corner and runs ten times, at the five corners and again for its planted fault, and signoff runs four jobs at a time (eight jobs were tried and took 2937 s, as the runs slow each other). The results table above and the datasheet plots come from that run. The model's gain differences agree with the earlier run of this day within 0.0001 dB, and every other figure is equal.
 
 ## Pins
 
