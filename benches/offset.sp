@@ -1,4 +1,4 @@
-faiga output offset at the top code
+faiga output offset at the top code, offset loop open
 .include ../circuits/faiga.spice
 .include rig.spice
 .include code.spice
@@ -9,6 +9,8 @@ vsign srcn cm 0
 
 .control
 set num_threads=1
+alterparam loop=0
+reset
 op
 let vos_mv = (v(outp)-v(outn))*1000
 echo "vos_mv = $&vos_mv"

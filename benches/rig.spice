@@ -1,2 +1,4 @@
 .include ports.spice
-xdut vcc 0 inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref faiga
+.param loop=1
+xdut vcc 0 inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd ocen iref faiga
+vocen ocen 0 {vdd*loop}

@@ -6,13 +6,14 @@ vcc vcc 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 100u
 vpd pd 0 0
+vocen ocen 0 {vdd}
 
 * ports at the pins, outputs returned to vcc through the port impedance
 vp1 inp 0 dc {vdd-0.3} ac 1 portnum 1 z0 50
 vp2 inn 0 dc {vdd-0.3} ac 1 portnum 2 z0 50
 vp3 outp 0 dc {vdd} ac 1 portnum 3 z0 50
 vp4 outn 0 dc {vdd} ac 1 portnum 4 z0 50
-xdut vcc 0 inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref faiga
+xdut vcc 0 inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd ocen iref faiga
 
 .control
 set num_threads=1

@@ -3,10 +3,10 @@
 .include faiga_bias.spice
 .include faiga_dac.spice
 
-.subckt faiga vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref
+.subckt faiga vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd ocen iref
 
 xbuf vcc gnd inp inn bufp bufn vbn faiga_input_buffer
-xcore vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
+xcore vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn injp injn faiga_core
 xbias vcc gnd iref pd vbn vcas2 iref_dac faiga_bias
 xdac vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
 

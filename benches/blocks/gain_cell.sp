@@ -29,7 +29,7 @@ Vctl vctrli vcasi {dv}
 Rctl vctrli vctrl 100
 
 Vcas2 vcas2 0 {vdd-0.40}
-X1 vccb 0 bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
+X1 vccb 0 bufp bufn outp outn vcas vctrl vcas2 vbn injp injn faiga_core
 
 * next stage load
 XRlp vccb outp 0 rppd w=8u l=1.27u

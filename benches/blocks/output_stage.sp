@@ -25,7 +25,7 @@ Rsp srcp bufp 25
 Rsn srcn bufn 25
 
 * stage into the next stage's load
-xdut vcc_stage 0 bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
+xdut vcc_stage 0 bufp bufn outp outn vcas vctrl vcas2 vbn injp injn faiga_core
 XRlp vcc_stage outp 0 rppd w=10u l=1.65u
 XRln vcc_stage outn 0 rppd w=10u l=1.65u
 XClp outp 0 cap_cmim w=5.12u l=5.12u
@@ -36,7 +36,7 @@ vp1 sp_bufp 0 dc {vdd-1.2} ac 0 portnum 1 z0 50
 vp2 sp_bufn 0 dc {vdd-1.2} ac 0 portnum 2 z0 50
 vp3 sp_outp 0 dc {vdd} ac 0 portnum 3 z0 50
 vp4 sp_outn 0 dc {vdd} ac 0 portnum 4 z0 50
-xsp vcc_sp 0 sp_bufp sp_bufn sp_outp sp_outn vcas vctrl vcas2 vbn faiga_core
+xsp vcc_sp 0 sp_bufp sp_bufn sp_outp sp_outn vcas vctrl vcas2 vbn sp_injp sp_injn faiga_core
 
 .control
 set num_threads=1

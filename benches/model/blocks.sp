@@ -5,7 +5,7 @@ faiga model bench, bias mirror, dac, input buffer and core wired in the bench
 .param code=0 isweep=0 asleep=0 amp=0 step=0
 
 xbuf vcc 0 inp inn bufp bufn vbn faiga_input_buffer
-xcore vcc 0 bufp bufn outp outn vcas vctrl vcas2 vbn faiga_core
+xcore vcc 0 bufp bufn outp outn vcas vctrl vcas2 vbn injp injn faiga_core
 xbias vcc 0 iref pd vbn vcas2 iref_dac faiga_bias
 xdac vcc 0 gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
 xwires 0 inp inn bufp bufn outp outn vbn vcas vctrl vcas2 faiga_wires
