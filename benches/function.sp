@@ -13,7 +13,7 @@ vg0 gain0 0 pwl(0 {vdd} 6.5n {vdd} 6.52n 0)
 .control
 set num_threads=1
 save inp inn outp outn
-tran 0.5p 13.6n 0 1p
+tran 2p 13.6n 0 2p
 let vin = v(inp)-v(inn)
 let vo = v(outp)-v(outn)
 wrdata function.txt vin vo

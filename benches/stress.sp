@@ -16,7 +16,7 @@ vg0 gain0 0 pwl(0 {vdd} 60n {vdd} 60.02n 0)
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 180n 0 10p
+tran 20p 180n 0 20p
 write stress.raw
 .endc
 .end

@@ -11,7 +11,7 @@ vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 2g)
 set num_threads=1
 save outp outn
 
-* amplitude from the small-signal gain, then two corrections from the transient
+* amplitude from the small-signal gain, then one correction from a coarse transient
 foreach code 31 16 0
   alterparam code=$code
   reset
@@ -21,17 +21,15 @@ foreach code 31 16 0
   set amplitude = $&first1
   alterparam amp=$amplitude
   reset
-  foreach pass 1 2
-    tran 1p 6n 0 1p
-    let vo = v(outp)-v(outn)
-    meas tran vhigh max vo from=2n to=6n
-    meas tran vlow min vo from=2n to=6n
-    let next = $amplitude*0.4/(vhigh-vlow)
-    set amplitude = $&next
-    alterparam amp=$amplitude
-    reset
-  end
-  tran 1p 6n 0 1p
+  tran 4p 6n 0 4p
+  let vo = v(outp)-v(outn)
+  meas tran vhigh max vo from=2n to=6n
+  meas tran vlow min vo from=2n to=6n
+  let next = $amplitude*0.4/(vhigh-vlow)
+  set amplitude = $&next
+  alterparam amp=$amplitude
+  reset
+  tran 2p 6n 0 2p
   let vo = v(outp)-v(outn)
   if $code = 31
     wrdata thd_top.txt vo

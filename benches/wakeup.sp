@@ -22,7 +22,7 @@ foreach code 31 16 0
   alterparam amp=$&amp
   alterparam asleep=1
   reset
-  tran 20p 160n 0 20p
+  tran 40p 160n 0 40p
   let vo = v(outp)-v(outn)
   if $code = 31
     wrdata wakeup_top.txt vo

@@ -21,6 +21,7 @@ module check;
   real inp, inn, outp, outn;
   logic [4:0] gain;
   logic pd;
+  logic ocen = 1;
 
   string params_path;
   real high [0:periods - 1];
@@ -31,7 +32,7 @@ module check;
 
   faiga #(.step_ps(step_ps), .noise(0)) dut (
     .vcc, .gnd, .inp, .inn, .iref, .outp, .outn,
-    .gain4(gain[4]), .gain3(gain[3]), .gain2(gain[2]), .gain1(gain[1]), .gain0(gain[0]), .pd
+    .gain4(gain[4]), .gain3(gain[3]), .gain2(gain[2]), .gain1(gain[1]), .gain0(gain[0]), .pd, .ocen
   );
 
   function automatic logic [4:0] code_at(input real time_ps);

@@ -11,6 +11,7 @@ module drive;
   real inp, inn, outp, outn;
   logic [4:0] gain;
   logic pd;
+  logic ocen = 1;
 
   string params_path, out_path;
   int code, noise_on, seed, out_fd;
@@ -23,7 +24,7 @@ module drive;
 
   faiga #(.step_ps(step_ps)) dut (
     .vcc, .gnd, .inp, .inn, .iref, .outp, .outn,
-    .gain4(gain[4]), .gain3(gain[3]), .gain2(gain[2]), .gain1(gain[1]), .gain0(gain[0]), .pd
+    .gain4(gain[4]), .gain3(gain[3]), .gain2(gain[2]), .gain1(gain[1]), .gain0(gain[0]), .pd, .ocen
   );
 
   function automatic bit given(input string name);

@@ -18,7 +18,8 @@ module faiga #(
   input logic gain2,
   input logic gain1,
   input logic gain0,
-  input logic pd
+  input logic pd,
+  input logic ocen
 );
 
   localparam int codes = 32;
@@ -279,7 +280,7 @@ module faiga #(
 
     // control pins, unknown ones hold the last code
     // the parity test stands in for $isunknown, which Icarus 13 gets wrong on concatenations of known bits
-    unknown = (^{gain4, gain3, gain2, gain1, gain0, pd}) === 1'bx;
+    unknown = (^{gain4, gain3, gain2, gain1, gain0, pd, ocen}) === 1'bx;
     if (!unknown) begin
       code = {gain4, gain3, gain2, gain1, gain0};
       if (pd) asleep = 1;

@@ -8,7 +8,7 @@ vd_out = gain·e^(−s·delay)·(k + sτ)/(1 + sτ)·H(s)·vd_in + H(s)·n,    H
 
 with vd_in = inp − inn, k = 10^(thermal_db/20), τ = thermal_ns, ω0 = 2π·f0 and n white Gaussian noise of one-sided density noise_nv. The outputs are outp, outn = vcc − cm_drop_v ± vd_out/2. The thermal pair and the two-pole section are stepped exactly for an input that is linear between steps, and the delay reads a sample buffer with linear interpolation. A code change takes effect at the next step and keeps every state. Every state starts at rest.
 
-With `pd` high both outputs sit at vcc − cm_pd_drop_v with zero difference, noise included. After `pd` falls, the differential output is scaled by an envelope, and the common mode moves from its power-down level to vcc − cm_drop_v along the same envelope. The envelope rises as 1 − e^(−t/τw), where τw = wake_ns / ln(1/(1 − 10^(−0.5/20))) puts it exactly 0.5 dB below 1 at wake_ns. From wake_ns on a term A·x·e^(−x) is added, with x = (t − wake_ns)/τw and A chosen so that the peak lies overshoot_db above 1. The gain is therefore within 0.5 dB of its final value from wake_ns on and not before. A model that starts with `pd` low starts awake. An unknown level on any gain pin or `pd` turns both outputs into NaN, and `iref` outside 80 to 120 µA gives one warning.
+With `pd` high both outputs sit at vcc − cm_pd_drop_v with zero difference, noise included. After `pd` falls, the differential output is scaled by an envelope, and the common mode moves from its power-down level to vcc − cm_drop_v along the same envelope. The envelope rises as 1 − e^(−t/τw), where τw = wake_ns / ln(1/(1 − 10^(−0.5/20))) puts it exactly 0.5 dB below 1 at wake_ns. From wake_ns on a term A·x·e^(−x) is added, with x = (t − wake_ns)/τw and A chosen so that the peak lies overshoot_db above 1. The gain is therefore within 0.5 dB of its final value from wake_ns on and not before. A model that starts with `pd` low starts awake. The `ocen` pin is accepted and has no effect yet, because the offset loop's high-pass corner is not modelled (the pending row model_loop). An unknown level on any gain pin, `pd` or `ocen` turns both outputs into NaN, and `iref` outside 80 to 120 µA gives one warning.
 
 | Parameter | Default | Function |
 |---|---|---|
