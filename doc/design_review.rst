@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation from the kit's VBIC and PSP cards. Findings DR-1 to DR-10 were folded into the plan. A second reading of the plan and the specification gave cases C-1 to C-4, which were checked against the first whole-circuit runs. A review of the first whole-circuit design, run as netlists, gave R-1 to R-4 and DR-11 to DR-15, which were taken up before and while the core was drawn. Each row names the row of ``signoff/faiga.toml`` or the run that now covers it. Figures quoted here come from ``signoff sim signoff/faiga.toml BENCH --corner tt`` on the schematic unless stated otherwise.
+The plan was reviewed before design work by reading and hand calculation from the kit's VBIC and PSP cards. Findings DR-1 to DR-10 were folded into the plan. A second reading of the plan and the specification gave cases C-1 to C-4, which were checked against the first whole-circuit runs. A review of the first whole-circuit design, run as netlists, gave R-1 to R-4 and DR-11 to DR-15, which were taken up before and while the core was drawn. A review of the drawn core, the model and the plan beyond the specification gave R-5, R-6 and DR-16 to DR-20. Each row names the row of ``signoff/faiga.toml`` or the run that now covers it. Figures quoted here come from ``signoff sim signoff/faiga.toml BENCH --corner tt`` on the schematic unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,39 @@ The plan was reviewed before design work by reading and hand calculation from th
      - minor
      - The step response runs at 5 ps with trapezoidal integration (within 0.02 ps of a 1 ps run below 3 GHz) and is spliced onto AC above 3 GHz. The planted circuit fault wires the core's vctrl pin to vcas at the top level and fails function_tt, which runs at tt alone.
      - CI time in the README; the fault entry of signoff/faiga.toml
+   * - R-5
+     - The overlap row compared the step response with AC over 2 to 3 GHz, where AC's own thermal error, 2·ε·ω_p/ω², is still 0.15 ps at fast_cold and code 16, so no circuit could meet it. Four recorded attempts changed the circuit for an error of the simulator.
+     - risks a row
+     - The splice and its overlap band moved up to where AC's thermal error and the step response's own time-step error are both well under 0.05 ps (see the note on self-heating in AC and transient). The limit stays 0.1 ps.
+     - row gd_overlap; rows gd_* at every corner; the crossing fast_rwcs_cold rerun (crossings page)
+   * - R-6
+     - The extraction pools the emitters of parallel npn13G2 with identical terminals and splits them by the schematic's Nx, so the two Nx = 5 cascodes of a side are simulated as one Nx = 10 device. The kit draws area sigma per instance, so a mismatch row on the extracted core sees one draw where two are drawn.
+     - risks a row
+     - Each matched group's instance count in the extracted netlist is compared with the drawing in the layout notes. The compensation copies are Nx = 1 units, whose pools of 4 and 9 emitters are no Nx that the schematic uses, so they stay as drawn. The cascodes stay merged, so the mismatch rows on the extracted core under-count their spread, and the schematic's run of the same rows stands in (layout notes).
+     - rows gain_bottom_mismatch, offset, offset_loop_*; schematic runs in the layout notes
+   * - DR-16
+     - The untrimmed offset, σ = 81, 183 and 86 mV at codes 31, 16 and 0, comes a third from the compensation copies and the steering devices, which the first correction points (output tails, degeneration) could not reach at every code.
+     - blocks
+     - The compensation copies were rebuilt from unit instances (4 and 9 × Nx = 1 a side). An offset loop senses the outputs through high-value rppd legs, integrates on cap_cmim and corrects with a differential current into midp and midn through 1 kohm rppd in the core, one point after the steering that reaches every part of the offset at every code.
+     - rows offset_loop_top, offset_loop_mid, offset_loop_bottom (30 samples each), loop_corner, loop_margin, loop_release
+   * - DR-17
+     - With the loop on, its high-pass corner droops the 41 ns step record, the step's settling check refuses it, and a truncated high-pass tail would spoil the group delay below the splice.
+     - blocks
+     - The step response runs with ocen low, which equals the settled loop on the nominal bench. The loop's own group delay is the difference of two AC runs, ocen high and low, in which AC's thermal error cancels, and it is added to the spliced curve.
+     - rows gd_top, gd_mid, gd_bottom with the loop on
+   * - DR-18
+     - The gain law in even steps puts a V_BE difference into the control difference. At code 0 the gain moves 0.28 dB per mV, and one instance against one adds about 1 dB of sigma.
+     - risks a row
+     - The law's diode and its reference are each built from at least 16 unit instances in common centroid. The law is not built yet.
+     - pending row gain_law; row gain_bottom_mismatch once built
+   * - DR-19
+     - Both planted circuit faults patch circuits/faiga.spice. On a flat extraction of the whole macro that file is no longer simulated, so neither fault would be caught.
+     - blocks
+     - The macro's configuration keeps the top-level schematic over the leaves' own extractions, and a configuration of the drawn macro bounds the top-level wires. The whole macro is not drawn yet.
+     - pending row macro_layout
+   * - DR-20
+     - CI took 2387 s against the 30-minute aim. The model bench ran ten times, because its planted fault reran model_gain at every corner, and the loop adds three 30-sample rows and microsecond transients.
+     - minor
+     - The gain-bits fault aims at model_gain_tt, a copy of the model row at tt alone. The thd, function, stress and wakeup benches run at the time steps their highest harmonic needs. The loop's transients run at coarse steps with no signal.
+     - CI time in the README
+
