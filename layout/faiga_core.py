@@ -24,6 +24,7 @@ CUTS = {
     "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
 }
 STEERING_RISER = 40.1
+UNIT = 6.7
 CE = 9.65
 GROUND_RAIL = 111.0
 LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
@@ -88,7 +89,7 @@ class Hbt:
         self.left, self.right = x - 3.35, x + span + 3.35
         self.bottom, self.top = y - 3.33, y + 3.78
         self.middle = x + span / 2
-        self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46)
+        self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46) if nx > 1 else (x - 0.925, y + 1.01, x + 0.925, y + 1.25)
         self.b = (x - 0.975, y - 1.26, x + span + 0.975, y - 1.02)
         self.e = (x - 0.925, y - 0.785, x + span + 0.925, y + 0.77)
 
@@ -300,30 +301,72 @@ def steering(side, y, top_y, emitter_track):
     return pins
 
 
-def compensation(side, y, bottom_y):
-    """Replica pair of a side: Q7 (vcas, collector to vcc) and Q8 (vctrl, collector to the output)."""
-    q7 = Hbt(4, -63.75 if side == "p" else 58.2, y, f"XQ7{side}")
-    q8 = Hbt(9, -50.9 if side == "p" else 36.1, y, f"XQ8{side}")
-    join((q7, q8) if side == "p" else (q8, q7), "e")
+def compensation(side, top_y, low_y, levels):
+    """Replica pair of a side from unit devices: five Q8 over four Q8 and four Q7, all on one emitter
+    node. The Q8 collectors meet on a line at the end next to the loads; the injection resistor sits
+    at the outer end of the upper row."""
+    sign = -1 if side == "p" else 1
+
+    def at(step):
+        return sign * (32.75 + UNIT / 2 + step * UNIT)
+
+    def by_x(devices):
+        return sorted(devices, key=lambda device: device.x)
+
+    upper = by_x(Hbt(1, at(step), top_y, f"XQ8{side}{letter}") for step, letter in enumerate("abcde"))
+    lower = by_x(Hbt(1, at(step), low_y, f"XQ8{side}{letter}") for step, letter in enumerate("fghi"))
+    copies = by_x(Hbt(1, at(4 + step), low_y, f"XQ7{side}{letter}") for step, letter in enumerate("abcd"))
+    for row in (upper, lower, copies):
+        join(row, "c")
+        join(row, "b")
+    join(upper, "e")
+    join(by_x(lower + copies), "e")
     pins = {}
-    for device, net in ((q7, "vcas"), (q8, "vctrl")):
-        x = device.middle
-        box("Metal1", x - 0.4, bottom_y, x + 0.4, device.b[3])
-        stack(x - 0.4, bottom_y, x + 0.4, bottom_y + 1, "Metal1", "Metal3")
-        pins[net] = [(x, bottom_y + 1, 0.4)]
 
-    # q8 collector, up and back down over the device
-    left = q8.x + 14.5 if side == "p" else q8.x - 0.9
-    box("Metal1", left, q8.c[1], left + 1.2, q8.top + 2.0)
-    stack(left, q8.top + 0.2, left + 1.2, q8.top + 2.0, "Metal1", "Metal3")
-    pins[f"mid{side}"] = [(left + 0.6, q8.top + 2.0, 0.3)]
+    # q8 collectors on a line beside the loads
+    line = sorted((sign * 32.15, sign * 32.55))
+    inner = at(0) - sign * 0.925
+    for y in (top_y, low_y):
+        box("Metal1", inner, y + 1.01, line[0] if side == "p" else line[1], y + 1.25)
+    box("Metal1", line[0], low_y + 1.01, line[1], top_y + 1.25)
+    pins[f"line{side}"] = line
 
-    # shared emitter and q7 collector
-    junction = (q7.right + q8.left) / 2 if side == "p" else (q8.right + q7.left) / 2
-    stack(junction - 2, q7.e[1], junction + 2, q7.e[3], "Metal2", "Metal3")
-    pins[f"comp{side}"] = [(junction, q7.e[1], q7.e[3])]
-    box("Metal1", q7.middle - 2, q7.c[1], q7.middle + 2, q7.top + 1)
-    pins["vcc"] = [(q7.middle, q7.top + 1)]
+    # bases: upper row down over a q7, lower row straight onto its track
+    x = at(4) - sign * 0.7
+    box("Metal1", x - 0.2, top_y - 2.0, x + 0.2, top_y - 1.02)
+    stack(x - 0.2, top_y - 2.0, x + 0.2, top_y - 1.4, "Metal1", "Metal3")
+    pins["vctrl"] = [(x, top_y - 2.0, 0.2)]
+    x = at(0)
+    box("Metal1", x - 0.2, levels["vctrl"] - 0.3, x + 0.2, low_y - 1.02)
+    stack(x - 0.2, levels["vctrl"] - 0.3, x + 0.2, levels["vctrl"] + 0.3, "Metal1", "Metal4")
+    pins["vctrl"].append((x, levels["vctrl"], 0.2, "Metal4"))
+    x = at(5)
+    box("Metal1", x - 0.2, low_y - 2.1, x + 0.2, low_y - 1.02)
+    stack(x - 0.2, low_y - 2.1, x + 0.2, low_y - 1.5, "Metal1", "Metal3")
+    pins["vcas"] = [(x, low_y - 2.1, 0.2)]
+
+    # emitter rows joined over the innermost q7
+    x = at(4) + sign * 0.7
+    for y in (top_y, low_y):
+        stack(x - 0.2, y - 0.785, x + 0.2, y + 0.77, "Metal2", "Metal3")
+    box("Metal3", x - 0.2, low_y - 0.785, x + 0.2, top_y + 0.77)
+    outer = at(7)
+    pins[f"comp{side}"] = [(outer, low_y - 0.785)]
+
+    # q7 collectors to a topmetal2 drop
+    box("Metal1", outer - 2, low_y + 1.01, outer + 2, low_y + 9.3)
+    stack(outer - 2, low_y + 7.0, outer + 2, low_y + 9.3, "Metal1", "TopMetal2")
+    pins["vcc"] = [(outer, low_y + 7.0)]
+
+    # injection resistor, its signal head on the upper collector row
+    left = min(sign * 67.15, sign * 67.65)
+    resistor = Resistor(0.5, 2, left, top_y + 1.01 - 2.13, f"XRi{side}")
+    box("Metal1", resistor.high[0] if side == "p" else resistor.high[2], top_y + 1.01, at(4) - sign * 0.925,
+        top_y + 1.25)
+    stack(*resistor.low, "Metal1", "Metal5")
+    edge = sign * 101.0
+    box("Metal5", resistor.low[2] if side == "p" else resistor.low[0], resistor.low[1], edge, resistor.low[3])
+    label("Metal5", f"inj{side}", edge - sign * 0.3, (resistor.low[1] + resistor.low[3]) / 2)
     return pins
 
 
@@ -421,6 +464,7 @@ def followers(y):
         box("Metal1", tap[0], base.low[1] - 0.55, tap[1], base.low[3])
         stack(tap[0], base.low[1] - 0.55, tap[1], base.low[3], "Metal1", "Metal3")
         pins[f"base{side}"] = (tap[0], base.low[1] - 0.55, tap[1], base.low[3])
+        pins[f"head{side}"] = base.low
         collector = -14.5 if side == "p" else 11.5
         box("Metal1", collector, device.c[1], collector + 3, y + 4.8)
         pins[f"ef{side}"] = device
@@ -462,11 +506,8 @@ def side_sinks(side, comp, resistor, replica_y, follower_y):
     replica, follower = sinks
 
     # replica emitter to its sink
-    x, y1, y2 = comp
-    stack(x - 2, y1, x + 2, y2, "Metal3", "Metal4")
-    drain_x = sign * 82
-    box("Metal4", min(x, drain_x) - 2, y1, max(x, drain_x) + 2, y2)
-    stack(drain_x - 2, y1, drain_x + 2, y2, "Metal2", "Metal4")
+    x, y = comp
+    box("Metal2", x - 0.9, replica.drain[1], x + 0.9, y + 0.5)
 
     # follower sink resistor to its sink
     low = resistor.low
@@ -488,7 +529,8 @@ def channel(pins, tracks):
         points = [tuple(point) + (0.25, "Metal3")[len(point) - 2:] for point in pins[net]]
         landings = {"Metal3": [], "Metal5": []}
         for x, y, half, metal in points:
-            landings[drop(x, y, level, half, metal)].append([x - half, x + half])
+            if metal != "Metal4":
+                landings[drop(x, y, level, half, metal)].append([x - half, x + half])
         for metal, spans in landings.items():
             merged = []
             for span in sorted(spans):
@@ -513,13 +555,22 @@ def draw():
     # gain cell
     pair, low_tracks, gates = gain_pair(0)
     channel_y = 34.5
+    levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
+              "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
+    heights = {net: channel_y + offset for net, (offset, _, _) in levels.items()}
     for side in "pn":
         gather(steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"]))
-        gather(compensation(side, 52.0, 48.0))
+        gather(compensation(side, 52.0, 44.3, heights))
     found, straps, supply = loads(48.0)
     gather(found)
     followers_at = 61.0
     found = followers(followers_at)
+
+    # replica collectors up to the far end of the base resistor head
+    for side in "pn":
+        line, head = pins[f"line{side}"], found[f"head{side}"]
+        box("Metal1", line[0], 53.0, line[1], head[3])
+        box("Metal1", min(line[0], head[0]), head[1], max(line[1], head[2]), head[3])
 
     # base resistor taps on the load straps
     for side, x1, x2 in (("p", -6.3, -3.3), ("n", 1.0, 4.0)):
@@ -529,8 +580,6 @@ def draw():
         box("Metal3", x1, y1, x2, head[3])
         stack(x1, y1, x2, y2, "Metal2", "Metal3")
     replica_collector = (52.0 + 3.78 - 0.5, 52.0 + 3.78 + 1.8)
-    levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
-              "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
     channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
 
 
@@ -545,7 +594,7 @@ def draw():
         resistor = Resistor(6, 3.2, -58 if side == "p" else 52, followers_at - 2.57, f"XRsf{side}")
         stack(resistor.high[0] + 0.5, resistor.high[1], resistor.high[2] - 0.5, resistor.high[3], "Metal1", "Metal2")
         box("Metal2", resistor.high[0] + 0.5, device.e[1], resistor.high[2] - 0.5, resistor.high[3])
-        sinks = side_sinks(side, pins[f"comp{side}"][0], resistor, 45.0, 58.5)
+        sinks = side_sinks(side, pins[f"comp{side}"][0], resistor, 28.0, 58.5)
         gates += [sink.gate for sink in sinks]
 
     # output pair rows and channels
@@ -616,9 +665,9 @@ def draw():
         stack(x - 2, strap + 0.3, x + 2, strap + 2.3, "Metal2", "TopMetal2")
     box("TopMetal2", -29.5, strap + 0.3, 29.5, strap + 2.3)
     stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
-    for q7x in (-60.975, 60.975):
-        stack(q7x - 2, replica_collector[0], q7x + 2, replica_collector[1], "Metal1", "TopMetal2")
-    box("TopMetal2", -62.975, replica_collector[0], 62.975, replica_collector[1])
+    for x, y in pins["vcc"]:
+        box("TopMetal2", x - 2, y, x + 2, replica_collector[1])
+    box("TopMetal2", -85.0, replica_collector[0], 85.0, replica_collector[1])
     for x in (-14.525, 14.525):
         stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
