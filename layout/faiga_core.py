@@ -89,7 +89,9 @@ class Hbt:
         self.left, self.right = x - 3.35, x + span + 3.35
         self.bottom, self.top = y - 3.33, y + 3.78
         self.middle = x + span / 2
-        self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46) if nx > 1 else (x - 0.925, y + 1.01, x + 0.925, y + 1.25)
+        self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46)
+        if nx == 1:
+            self.c = (x - 0.925, y + 1.01, x + 0.925, y + 1.25)
         self.b = (x - 0.975, y - 1.26, x + span + 0.975, y - 1.02)
         self.e = (x - 0.925, y - 0.785, x + span + 0.925, y + 0.77)
 
@@ -301,72 +303,71 @@ def steering(side, y, top_y, emitter_track):
     return pins
 
 
-def compensation(side, top_y, low_y, levels):
-    """Replica pair of a side from unit devices: five Q8 over four Q8 and four Q7, all on one emitter
-    node. The Q8 collectors meet on a line at the end next to the loads; the injection resistor sits
-    at the outer end of the upper row."""
+def compensation(side, top_y, low_y, riser):
+    """Replica pair of a side from unit devices: nine Q8 in a row beside the loads and four Q7 centred
+    under it. Every unit reaches one Metal3 emitter plane through the same via array, so no copy sees
+    more wiring than another. The Q8 collectors leave at the inner end; the injection resistor sits
+    at the outer end, next to the edge."""
     sign = -1 if side == "p" else 1
 
     def at(step):
         return sign * (32.75 + UNIT / 2 + step * UNIT)
 
-    def by_x(devices):
-        return sorted(devices, key=lambda device: device.x)
+    def span(x1, x2):
+        return min(x1, x2), max(x1, x2)
 
-    upper = by_x(Hbt(1, at(step), top_y, f"XQ8{side}{letter}") for step, letter in enumerate("abcde"))
-    lower = by_x(Hbt(1, at(step), low_y, f"XQ8{side}{letter}") for step, letter in enumerate("fghi"))
-    copies = by_x(Hbt(1, at(4 + step), low_y, f"XQ7{side}{letter}") for step, letter in enumerate("abcd"))
-    for row in (upper, lower, copies):
+    upper = sorted((Hbt(1, at(step), top_y, f"XQ8{side}{letter}") for step, letter in enumerate("abcdefghi")),
+                   key=lambda device: device.x)
+    lower = sorted((Hbt(1, at(3 + step), low_y, f"XQ7{side}{letter}") for step, letter in enumerate("abcd")),
+                   key=lambda device: device.x)
+    pins = {}
+
+    # emitters on one plane
+    plane = db.Region()
+    for row in (upper, lower):
         join(row, "c")
         join(row, "b")
-    join(upper, "e")
-    join(by_x(lower + copies), "e")
-    pins = {}
+        # the emitter bridges stop at mid height, clear of the collector bridges on midp
+        for first, second in zip(row, row[1:]):
+            box("Metal2", first.e[2] - 0.1, first.e[1], second.e[0] + 0.1, first.y + 0.1)
+        for device in row:
+            stack(device.x - 0.9, device.e[1], device.x + 0.9, device.y - 0.1, "Metal2", "Metal3")
+        strip = db.DBox(row[0].x - 0.9, row[0].y - 3.0, row[-1].x + 0.9, row[0].y - 0.1)
+        plane += db.Region(strip.to_itype(layout.dbu))
+    left, right = span(lower[0].left, lower[-1].right)
+    plane += db.Region(db.DBox(left, low_y - 3.0, right, top_y - 3.0).to_itype(layout.dbu))
+    plane -= db.Region(db.DBox(riser - 0.65, low_y - 3.0, riser + 0.65, low_y - 1.0).to_itype(layout.dbu))
+    top.shapes(index["Metal3"]).insert(plane)
+    pins[f"comp{side}"] = [(at(4.5), low_y - 3.0)]
 
     # q8 collectors on a line beside the loads
     line = sorted((sign * 32.15, sign * 32.55))
-    inner = at(0) - sign * 0.925
-    for y in (top_y, low_y):
-        box("Metal1", inner, y + 1.01, line[0] if side == "p" else line[1], y + 1.25)
-    box("Metal1", line[0], low_y + 1.01, line[1], top_y + 1.25)
+    box("Metal1", at(0) - sign * 0.925, top_y + 1.01, line[0] if side == "p" else line[1], top_y + 1.25)
     pins[f"line{side}"] = line
 
-    # bases: upper row down over a q7, lower row straight onto its track
-    x = at(4) - sign * 0.7
-    box("Metal1", x - 0.2, top_y - 2.0, x + 0.2, top_y - 1.02)
-    stack(x - 0.2, top_y - 2.0, x + 0.2, top_y - 1.4, "Metal1", "Metal3")
-    pins["vctrl"] = [(x, top_y - 2.0, 0.2)]
-    x = at(0)
-    box("Metal1", x - 0.2, levels["vctrl"] - 0.3, x + 0.2, low_y - 1.02)
-    stack(x - 0.2, levels["vctrl"] - 0.3, x + 0.2, levels["vctrl"] + 0.3, "Metal1", "Metal4")
-    pins["vctrl"].append((x, levels["vctrl"], 0.2, "Metal4"))
-    x = at(5)
-    box("Metal1", x - 0.2, low_y - 2.1, x + 0.2, low_y - 1.02)
-    stack(x - 0.2, low_y - 2.1, x + 0.2, low_y - 1.5, "Metal1", "Metal3")
-    pins["vcas"] = [(x, low_y - 2.1, 0.2)]
+    # bases below the rows and down to the channel
+    for x, y, net in ((at(0), top_y, "vctrl"), (at(5), low_y, "vcas")):
+        box("Metal1", x - 0.2, y - 4.1, x + 0.2, y - 1.02)
+        stack(x - 0.2, y - 4.1, x + 0.2, y - 3.5, "Metal1", "Metal3")
+        pins[net] = [(x, y - 4.1, 0.2)]
 
-    # emitter rows joined over the innermost q7
-    x = at(4) + sign * 0.7
-    for y in (top_y, low_y):
-        stack(x - 0.2, y - 0.785, x + 0.2, y + 0.77, "Metal2", "Metal3")
-    box("Metal3", x - 0.2, low_y - 0.785, x + 0.2, top_y + 0.77)
-    outer = at(7)
-    pins[f"comp{side}"] = [(outer, low_y - 0.785)]
+    # q7 collectors out past the row end to a topmetal2 drop
+    outer = span(at(6) + sign * 0.925, sign * 82.5)
+    box("Metal1", outer[0], low_y + 1.01, outer[1], low_y + 1.25)
+    supply = span(sign * 80.3, sign * 82.5)
+    stack(supply[0], low_y + 0.3, supply[1], low_y + 2.6, "Metal1", "TopMetal2")
+    pins["vcc"] = [(supply, low_y + 0.3)]
 
-    # q7 collectors to a topmetal2 drop
-    box("Metal1", outer - 2, low_y + 1.01, outer + 2, low_y + 9.3)
-    stack(outer - 2, low_y + 7.0, outer + 2, low_y + 9.3, "Metal1", "TopMetal2")
-    pins["vcc"] = [(outer, low_y + 7.0)]
-
-    # injection resistor, its signal head on the upper collector row
-    left = min(sign * 67.15, sign * 67.65)
-    resistor = Resistor(0.5, 2, left, top_y + 1.01 - 2.13, f"XRi{side}")
-    box("Metal1", resistor.high[0] if side == "p" else resistor.high[2], top_y + 1.01, at(4) - sign * 0.925,
-        top_y + 1.25)
-    stack(*resistor.low, "Metal1", "Metal5")
+    # injection resistor, its signal head on the collector row
+    body = at(8) + sign * (3.35 + 0.9 + 0.25)
+    resistor = Resistor(0.5, 2, body - 0.25, top_y + 1.01 - 2.13, f"XRi{side}")
+    box("Metal1", resistor.high[0] if side == "p" else resistor.high[2], top_y + 1.01, at(8), top_y + 1.25)
+    # the head alone is under the minimum area of the via pads
+    x1, y1, x2, y2 = resistor.low
+    stack(x1, y1 - 0.1, x2, y2, "Metal1", "Metal5")
     edge = sign * 101.0
-    box("Metal5", resistor.low[2] if side == "p" else resistor.low[0], resistor.low[1], edge, resistor.low[3])
-    label("Metal5", f"inj{side}", edge - sign * 0.3, (resistor.low[1] + resistor.low[3]) / 2)
+    box("Metal5", x2 if side == "p" else x1, y1, edge, y2)
+    label("Metal5", f"inj{side}", edge - sign * 0.3, (y1 + y2) / 2)
     return pins
 
 
@@ -505,9 +506,12 @@ def side_sinks(side, comp, resistor, replica_y, follower_y):
         sinks.append(sink)
     replica, follower = sinks
 
-    # replica emitter to its sink
+    # replica emitter plane to its sink
     x, y = comp
-    box("Metal2", x - 0.9, replica.drain[1], x + 0.9, y + 0.5)
+    box("Metal2", replica.x1 if side == "p" else x - 1, replica.drain[1], x + 1 if side == "p" else replica.x2,
+        replica.drain[3])
+    stack(x - 1, replica.drain[1], x + 1, replica.drain[3], "Metal2", "Metal3")
+    box("Metal3", x - 1, replica.drain[3], x + 1, y + 0.1)
 
     # follower sink resistor to its sink
     low = resistor.low
@@ -557,10 +561,10 @@ def draw():
     channel_y = 34.5
     levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
               "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
-    heights = {net: channel_y + offset for net, (offset, _, _) in levels.items()}
     for side in "pn":
-        gather(steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"]))
-        gather(compensation(side, 52.0, 44.3, heights))
+        found = steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"])
+        gather(found)
+        gather(compensation(side, 51.2, 43.5, found["vctrl"][0][0]))
     found, straps, supply = loads(48.0)
     gather(found)
     followers_at = 61.0
@@ -569,7 +573,7 @@ def draw():
     # replica collectors up to the far end of the base resistor head
     for side in "pn":
         line, head = pins[f"line{side}"], found[f"head{side}"]
-        box("Metal1", line[0], 53.0, line[1], head[3])
+        box("Metal1", line[0], 52.2, line[1], head[3])
         box("Metal1", min(line[0], head[0]), head[1], max(line[1], head[2]), head[3])
 
     # base resistor taps on the load straps
@@ -665,9 +669,9 @@ def draw():
         stack(x - 2, strap + 0.3, x + 2, strap + 2.3, "Metal2", "TopMetal2")
     box("TopMetal2", -29.5, strap + 0.3, 29.5, strap + 2.3)
     stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
-    for x, y in pins["vcc"]:
-        box("TopMetal2", x - 2, y, x + 2, replica_collector[1])
-    box("TopMetal2", -85.0, replica_collector[0], 85.0, replica_collector[1])
+    for (x1, x2), y in pins["vcc"]:
+        box("TopMetal2", x1, y, x2, replica_collector[1])
+    box("TopMetal2", -82.5, replica_collector[0], 82.5, replica_collector[1])
     for x in (-14.525, 14.525):
         stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
