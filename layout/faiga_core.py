@@ -24,6 +24,7 @@ CUTS = {
     "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
 }
 STEERING_RISER = 40.1
+UNIT = 6.7
 CE = 9.65
 GROUND_RAIL = 111.0
 LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
@@ -89,6 +90,8 @@ class Hbt:
         self.bottom, self.top = y - 3.33, y + 3.78
         self.middle = x + span / 2
         self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46)
+        if nx == 1:
+            self.c = (x - 0.925, y + 1.01, x + 0.925, y + 1.25)
         self.b = (x - 0.975, y - 1.26, x + span + 0.975, y - 1.02)
         self.e = (x - 0.925, y - 0.785, x + span + 0.925, y + 0.77)
 
@@ -300,30 +303,71 @@ def steering(side, y, top_y, emitter_track):
     return pins
 
 
-def compensation(side, y, bottom_y):
-    """Replica pair of a side: Q7 (vcas, collector to vcc) and Q8 (vctrl, collector to the output)."""
-    q7 = Hbt(4, -63.75 if side == "p" else 58.2, y, f"XQ7{side}")
-    q8 = Hbt(9, -50.9 if side == "p" else 36.1, y, f"XQ8{side}")
-    join((q7, q8) if side == "p" else (q8, q7), "e")
+def compensation(side, top_y, low_y, riser):
+    """Replica pair of a side from unit devices: nine Q8 in a row beside the loads and four Q7 centred
+    under it. Every unit reaches one Metal3 emitter plane through the same via array, so no copy sees
+    more wiring than another. The Q8 collectors leave at the inner end; the injection resistor sits
+    at the outer end, next to the edge."""
+    sign = -1 if side == "p" else 1
+
+    def at(step):
+        return sign * (32.75 + UNIT / 2 + step * UNIT)
+
+    def span(x1, x2):
+        return min(x1, x2), max(x1, x2)
+
+    upper = sorted((Hbt(1, at(step), top_y, f"XQ8{side}{letter}") for step, letter in enumerate("abcdefghi")),
+                   key=lambda device: device.x)
+    lower = sorted((Hbt(1, at(3 + step), low_y, f"XQ7{side}{letter}") for step, letter in enumerate("abcd")),
+                   key=lambda device: device.x)
     pins = {}
-    for device, net in ((q7, "vcas"), (q8, "vctrl")):
-        x = device.middle
-        box("Metal1", x - 0.4, bottom_y, x + 0.4, device.b[3])
-        stack(x - 0.4, bottom_y, x + 0.4, bottom_y + 1, "Metal1", "Metal3")
-        pins[net] = [(x, bottom_y + 1, 0.4)]
 
-    # q8 collector, up and back down over the device
-    left = q8.x + 14.5 if side == "p" else q8.x - 0.9
-    box("Metal1", left, q8.c[1], left + 1.2, q8.top + 2.0)
-    stack(left, q8.top + 0.2, left + 1.2, q8.top + 2.0, "Metal1", "Metal3")
-    pins[f"mid{side}"] = [(left + 0.6, q8.top + 2.0, 0.3)]
+    # emitters on one plane
+    plane = db.Region()
+    for row in (upper, lower):
+        join(row, "c")
+        join(row, "b")
+        # the emitter bridges stop at mid height, clear of the collector bridges on midp
+        for first, second in zip(row, row[1:]):
+            box("Metal2", first.e[2] - 0.1, first.e[1], second.e[0] + 0.1, first.y + 0.1)
+        for device in row:
+            stack(device.x - 0.9, device.e[1], device.x + 0.9, device.y - 0.1, "Metal2", "Metal3")
+        strip = db.DBox(row[0].x - 0.9, row[0].y - 3.0, row[-1].x + 0.9, row[0].y - 0.1)
+        plane += db.Region(strip.to_itype(layout.dbu))
+    left, right = span(lower[0].left, lower[-1].right)
+    plane += db.Region(db.DBox(left, low_y - 3.0, right, top_y - 3.0).to_itype(layout.dbu))
+    plane -= db.Region(db.DBox(riser - 0.65, low_y - 3.0, riser + 0.65, low_y - 1.0).to_itype(layout.dbu))
+    top.shapes(index["Metal3"]).insert(plane)
+    pins[f"comp{side}"] = [(at(4.5), low_y - 3.0)]
 
-    # shared emitter and q7 collector
-    junction = (q7.right + q8.left) / 2 if side == "p" else (q8.right + q7.left) / 2
-    stack(junction - 2, q7.e[1], junction + 2, q7.e[3], "Metal2", "Metal3")
-    pins[f"comp{side}"] = [(junction, q7.e[1], q7.e[3])]
-    box("Metal1", q7.middle - 2, q7.c[1], q7.middle + 2, q7.top + 1)
-    pins["vcc"] = [(q7.middle, q7.top + 1)]
+    # q8 collectors on a line beside the loads
+    line = sorted((sign * 32.15, sign * 32.55))
+    box("Metal1", at(0) - sign * 0.925, top_y + 1.01, line[0] if side == "p" else line[1], top_y + 1.25)
+    pins[f"line{side}"] = line
+
+    # bases below the rows and down to the channel
+    for x, y, net in ((at(0), top_y, "vctrl"), (at(5), low_y, "vcas")):
+        box("Metal1", x - 0.2, y - 4.1, x + 0.2, y - 1.02)
+        stack(x - 0.2, y - 4.1, x + 0.2, y - 3.5, "Metal1", "Metal3")
+        pins[net] = [(x, y - 4.1, 0.2)]
+
+    # q7 collectors out past the row end to a topmetal2 drop
+    outer = span(at(6) + sign * 0.925, sign * 82.5)
+    box("Metal1", outer[0], low_y + 1.01, outer[1], low_y + 1.25)
+    supply = span(sign * 80.3, sign * 82.5)
+    stack(supply[0], low_y + 0.3, supply[1], low_y + 2.6, "Metal1", "TopMetal2")
+    pins["vcc"] = [(supply, low_y + 0.3)]
+
+    # injection resistor, its signal head on the collector row
+    body = at(8) + sign * (3.35 + 0.9 + 0.25)
+    resistor = Resistor(0.5, 2, body - 0.25, top_y + 1.01 - 2.13, f"XRi{side}")
+    box("Metal1", resistor.high[0] if side == "p" else resistor.high[2], top_y + 1.01, at(8), top_y + 1.25)
+    # the head alone is under the minimum area of the via pads
+    x1, y1, x2, y2 = resistor.low
+    stack(x1, y1 - 0.1, x2, y2, "Metal1", "Metal5")
+    edge = sign * 101.0
+    box("Metal5", x2 if side == "p" else x1, y1, edge, y2)
+    label("Metal5", f"inj{side}", edge - sign * 0.3, (y1 + y2) / 2)
     return pins
 
 
@@ -421,6 +465,7 @@ def followers(y):
         box("Metal1", tap[0], base.low[1] - 0.55, tap[1], base.low[3])
         stack(tap[0], base.low[1] - 0.55, tap[1], base.low[3], "Metal1", "Metal3")
         pins[f"base{side}"] = (tap[0], base.low[1] - 0.55, tap[1], base.low[3])
+        pins[f"head{side}"] = base.low
         collector = -14.5 if side == "p" else 11.5
         box("Metal1", collector, device.c[1], collector + 3, y + 4.8)
         pins[f"ef{side}"] = device
@@ -461,12 +506,12 @@ def side_sinks(side, comp, resistor, replica_y, follower_y):
         sinks.append(sink)
     replica, follower = sinks
 
-    # replica emitter to its sink
-    x, y1, y2 = comp
-    stack(x - 2, y1, x + 2, y2, "Metal3", "Metal4")
-    drain_x = sign * 82
-    box("Metal4", min(x, drain_x) - 2, y1, max(x, drain_x) + 2, y2)
-    stack(drain_x - 2, y1, drain_x + 2, y2, "Metal2", "Metal4")
+    # replica emitter plane to its sink
+    x, y = comp
+    box("Metal2", replica.x1 if side == "p" else x - 1, replica.drain[1], x + 1 if side == "p" else replica.x2,
+        replica.drain[3])
+    stack(x - 1, replica.drain[1], x + 1, replica.drain[3], "Metal2", "Metal3")
+    box("Metal3", x - 1, replica.drain[3], x + 1, y + 0.1)
 
     # follower sink resistor to its sink
     low = resistor.low
@@ -488,7 +533,8 @@ def channel(pins, tracks):
         points = [tuple(point) + (0.25, "Metal3")[len(point) - 2:] for point in pins[net]]
         landings = {"Metal3": [], "Metal5": []}
         for x, y, half, metal in points:
-            landings[drop(x, y, level, half, metal)].append([x - half, x + half])
+            if metal != "Metal4":
+                landings[drop(x, y, level, half, metal)].append([x - half, x + half])
         for metal, spans in landings.items():
             merged = []
             for span in sorted(spans):
@@ -513,13 +559,22 @@ def draw():
     # gain cell
     pair, low_tracks, gates = gain_pair(0)
     channel_y = 34.5
+    levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
+              "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
     for side in "pn":
-        gather(steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"]))
-        gather(compensation(side, 52.0, 48.0))
+        found = steering(side, 18.5, channel_y, low_tracks["emp" if side == "p" else "emn"])
+        gather(found)
+        gather(compensation(side, 51.2, 43.5, found["vctrl"][0][0]))
     found, straps, supply = loads(48.0)
     gather(found)
     followers_at = 61.0
     found = followers(followers_at)
+
+    # replica collectors up to the far end of the base resistor head
+    for side in "pn":
+        line, head = pins[f"line{side}"], found[f"head{side}"]
+        box("Metal1", line[0], 52.2, line[1], head[3])
+        box("Metal1", min(line[0], head[0]), head[1], max(line[1], head[2]), head[3])
 
     # base resistor taps on the load straps
     for side, x1, x2 in (("p", -6.3, -3.3), ("n", 1.0, 4.0)):
@@ -529,8 +584,6 @@ def draw():
         box("Metal3", x1, y1, x2, head[3])
         stack(x1, y1, x2, y2, "Metal2", "Metal3")
     replica_collector = (52.0 + 3.78 - 0.5, 52.0 + 3.78 + 1.8)
-    levels = {"vcas": (2.0, 0.3, 0.3), "stp": (3.8, 0.4, 0.75), "stn": (5.6, 0.4, 0.75), "vctrl": (7.4, 0.3, 0.3),
-              "midp": (9.4, 0.3, 0.75), "midn": (11.6, 0.3, 0.75)}
     channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
 
 
@@ -545,7 +598,7 @@ def draw():
         resistor = Resistor(6, 3.2, -58 if side == "p" else 52, followers_at - 2.57, f"XRsf{side}")
         stack(resistor.high[0] + 0.5, resistor.high[1], resistor.high[2] - 0.5, resistor.high[3], "Metal1", "Metal2")
         box("Metal2", resistor.high[0] + 0.5, device.e[1], resistor.high[2] - 0.5, resistor.high[3])
-        sinks = side_sinks(side, pins[f"comp{side}"][0], resistor, 45.0, 58.5)
+        sinks = side_sinks(side, pins[f"comp{side}"][0], resistor, 28.0, 58.5)
         gates += [sink.gate for sink in sinks]
 
     # output pair rows and channels
@@ -616,9 +669,9 @@ def draw():
         stack(x - 2, strap + 0.3, x + 2, strap + 2.3, "Metal2", "TopMetal2")
     box("TopMetal2", -29.5, strap + 0.3, 29.5, strap + 2.3)
     stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
-    for q7x in (-60.975, 60.975):
-        stack(q7x - 2, replica_collector[0], q7x + 2, replica_collector[1], "Metal1", "TopMetal2")
-    box("TopMetal2", -62.975, replica_collector[0], 62.975, replica_collector[1])
+    for (x1, x2), y in pins["vcc"]:
+        box("TopMetal2", x1, y, x2, replica_collector[1])
+    box("TopMetal2", -82.5, replica_collector[0], 82.5, replica_collector[1])
     for x in (-14.525, 14.525):
         stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
