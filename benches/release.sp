@@ -8,6 +8,7 @@ faiga offset after release from power-down, offset loop starting from zero corre
 * the largest of the 30 mismatch samples. Power-down with ocen low equalizes the
 * integrator, and pd falls as ocen rises at 100 ns.
 vpd pd 0 pwl(0 {asleep*vdd} 100n {asleep*vdd} 100.02n 0)
+.ic v(xdut.xoffset.holdp)={vdd-0.9} v(xdut.xoffset.holdn)={vdd-0.9}
 vsigp srcp cm {offset/2}
 vsign srcn cm {-offset/2}
 
@@ -21,14 +22,15 @@ alterparam loop=1
 reset
 op
 let final = (v(outp)-v(outn))*1000
+set final = $&final
 alterparam asleep=1
 alterparam loop=0
 reset
 tran 10n 22u 0 50n
 let vo = (v(outp)-v(outn))*1000
 meas tran at_settle find vo at=20.1u
-let error_mv = at_settle-final
-echo "final_mv = $&final"
+let error_mv = at_settle-$final
+echo "final_mv = $final"
 echo "error_mv = $&error_mv"
 wrdata release.txt vo
 .endc

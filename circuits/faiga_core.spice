@@ -60,38 +60,26 @@ XRSp2 vcc stp gnd rppd w=5u l=2.345u
 * common-mode compensation
 * Each output has its own replica pair and sink. A shared emitter node lets the output
 * swing steer current between the copies through their self-heating.
-XQ7pa vcc vcas compp gnd npn13G2 Nx=1    ; 4:9 units track the main 1:3 at this density
-XQ7pb vcc vcas compp gnd npn13G2 Nx=1    ; unit instances, so the area sigma averages
+XQ7pa vcc vcas compp gnd npn13G2 Nx=1    ; 4:9 tracks the main 1:3 at this density
+XQ7pb vcc vcas compp gnd npn13G2 Nx=1    ; unit instances average the area sigma, free on vcc
 XQ7pc vcc vcas compp gnd npn13G2 Nx=1
 XQ7pd vcc vcas compp gnd npn13G2 Nx=1
-XQ8pa midp vctrl compp gnd npn13G2 Nx=1    ; under 15 fF on the output
-XQ8pb midp vctrl compp gnd npn13G2 Nx=1
-XQ8pc midp vctrl compp gnd npn13G2 Nx=1
-XQ8pd midp vctrl compp gnd npn13G2 Nx=1
-XQ8pe midp vctrl compp gnd npn13G2 Nx=1
-XQ8pf midp vctrl compp gnd npn13G2 Nx=1
-XQ8pg midp vctrl compp gnd npn13G2 Nx=1
-XQ8ph midp vctrl compp gnd npn13G2 Nx=1
-XQ8pi midp vctrl compp gnd npn13G2 Nx=1
+XQ8pa midp vctrl compp gnd npn13G2 Nx=3    ; three units, since each instance adds collector capacitance on midp
+XQ8pb midp vctrl compp gnd npn13G2 Nx=3
+XQ8pc midp vctrl compp gnd npn13G2 Nx=3
 XMcp compp vbn gnd gnd sg13_hv_nmos w=340u l=0.5u ng=34    ; 7 mA at 2 V vds
 XQ7na vcc vcas compn gnd npn13G2 Nx=1
 XQ7nb vcc vcas compn gnd npn13G2 Nx=1
 XQ7nc vcc vcas compn gnd npn13G2 Nx=1
 XQ7nd vcc vcas compn gnd npn13G2 Nx=1
-XQ8na midn vctrl compn gnd npn13G2 Nx=1
-XQ8nb midn vctrl compn gnd npn13G2 Nx=1
-XQ8nc midn vctrl compn gnd npn13G2 Nx=1
-XQ8nd midn vctrl compn gnd npn13G2 Nx=1
-XQ8ne midn vctrl compn gnd npn13G2 Nx=1
-XQ8nf midn vctrl compn gnd npn13G2 Nx=1
-XQ8ng midn vctrl compn gnd npn13G2 Nx=1
-XQ8nh midn vctrl compn gnd npn13G2 Nx=1
-XQ8ni midn vctrl compn gnd npn13G2 Nx=1
+XQ8na midn vctrl compn gnd npn13G2 Nx=3
+XQ8nb midn vctrl compn gnd npn13G2 Nx=3
+XQ8nc midn vctrl compn gnd npn13G2 Nx=3
 XMcn compn vbn gnd gnd sg13_hv_nmos w=340u l=0.5u ng=34
 
 * offset correction inputs
-XRip injp midp gnd rppd w=0.5u l=2u ; 1 kohm hides the correction drains and their wire
-XRin injn midn gnd rppd w=0.5u l=2u
+XRip injp midp gnd rppd w=0.5u l=4u ; 2 kohm hides the correction drains and their wire
+XRin injn midn gnd rppd w=0.5u l=4u
 
 * follower base resistors
 XRbsp midp basep gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pair capacitance

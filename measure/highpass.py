@@ -8,9 +8,12 @@ from measure.data import folder_parser, load_waves, print_figures
 CODES = ("top", "mid", "bottom")
 
 
-def decay_constant(time, signal, step, start, baseline_span=20e-9):
-    """Time constant of the return to the pre-step level, fitted on the log of the error from start on."""
-    before = (time >= step - baseline_span) & (time < step)
+def decay_constant(time, signal, step, start):
+    """Time constant of the return to the pre-step level, fitted on the log of the error from start on.
+
+    The level is the mean over the second half of the time before the step.
+    """
+    before = (time >= step / 2) & (time < step)
     after = time >= start
     if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 8:
         raise ValueError("the record does not cover the baseline and the decay window")
