@@ -78,8 +78,8 @@ XQ8nc midn vctrl compn gnd npn13G2 Nx=3
 XMcn compn vbn gnd gnd sg13_hv_nmos w=340u l=0.5u ng=34
 
 * offset correction inputs
-XRip injp midp gnd rppd w=0.5u l=4u ; 2 kohm hides the correction drains and their wire
-XRin injn midn gnd rppd w=0.5u l=4u
+XRip injp midp gnd rppd w=0.5u l=2u ; 1 kohm hides the correction drains and their wire
+XRin injn midn gnd rppd w=0.5u l=2u
 
 * follower base resistors
 XRbsp midp basep gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pair capacitance
