@@ -1,16 +1,18 @@
 # FAIGA
 
-FAIGA is a differential variable-gain amplifier hard macro on IHP SG13G2 for the receive path of a 50 Gbit/s PAM-4 optical link. It sits between the transimpedance amplifier and the slicer and sets the signal level over a 5-bit gain code. Gain is controlled by current steering in the cascode of a degenerated HBT pair: beside each cascode device a parallel HBT, with its base on a control voltage, takes part of the signal current to vcc. A replica steering branch injects the DC current that steering removes, so the output common mode holds at every code. npn13G2 HBTs carry the signal, and sg13_hv MOS devices form the sinks, switches, control DAC and pin buffers.
+FAIGA is a differential variable-gain amplifier hard macro on IHP SG13G2 for the receive path of a 50 Gbit/s PAM-4 optical link. It sits between the transimpedance amplifier and the slicer and sets the signal level over a 5-bit gain code. Gain is controlled by current steering in the cascode of a degenerated HBT pair: beside each cascode device a parallel HBT, with its base on a control voltage, takes part of the signal current to vcc. A replica steering branch injects the DC current that steering removes, so the output common mode holds at every code. An offset-cancellation loop, enabled by the pin ocen, senses the outputs, integrates their difference and returns a correction current into the gain cell's outputs, after the steering. npn13G2 HBTs carry the signal, and sg13_hv MOS devices form the sinks, switches, control DAC, offset loop and pin buffers.
 
 ```
- inp/inn ──► input buffer ──► gain cell ─────────────► output stage ──► outp/outn
- 50 Ω/side    2 × 50 Ω rppd    degenerated pair          followers into    1 kΩ back-termination
- vcc-0.3 V    followers        cascode + steering        cascoded CML      load 50 Ω + 40 fF per side
-                               + CM compensation
-                                   ▲ vcas ▲ vctrl              ▲ vcas2
- gain[4:0] ─► control DAC ─────────┴──────┘                    │
-              PTAT unit, binary units steered to vctrl         │
- iref, pd ──► bias mirror ── vbn to every sink, iref_dac, ─────┘
+ inp/inn ──► input buffer ──► gain cell ────── midp/midn ──► output stage ─────┬──► outp/outn
+ 50 Ω/side    2 × 50 Ω rppd    degenerated pair      ▲        followers into    │   1 kΩ back-termination
+ vcc-0.3 V    followers        cascode + steering    │ 1 kΩ   cascoded CML      │   load 50 Ω + 40 fF per side
+                               + CM compensation     │        ▲ vcas2           │
+                                   ▲ vcas ▲ vctrl    │ injp/injn                │ sense legs
+                                   │      │     offset loop: integrator, ◄──────┘
+                                   │      │     correction pair ◄── ocen
+ gain[4:0] ─► control DAC ─────────┴──────┘               │
+              PTAT unit, binary units steered to vctrl    │
+ iref, pd ──► bias mirror ── vbn to every sink, iref_dac, vcas2
 ```
 
 All circuits are hand-written SPICE subcircuits in `circuits/`, one block a file. The gain cell and the output stage form one drawn core, faiga_core, laid out by `layout/faiga_core.py` from the kit's PCells. The core is DRC-clean, matches its schematic in LVS and is simulated from its capacitance extraction in every row; the input buffer, bias mirror and DAC stay on the schematic with estimated wire loads.
@@ -85,6 +87,7 @@ make test
 | outp, outn | output | common mode about vcc − 0.3 V | open collectors with 1 kΩ back-termination, for 50 Ω rppd to vcc and 40 fF per side |
 | gain4 … gain0 | input | 0 / vcc CMOS | code 31 is the highest gain, 0 the lowest |
 | pd | input | 0 / vcc CMOS | high powers the macro down |
+| ocen | input | 0 / vcc CMOS | high closes the offset loop; low holds the correction at zero, the untrimmed macro |
 | iref | input | 100 µA into the pin | reference current, shunted to gnd inside in power-down |
 
 The input common mode must be held by the driving stage in power-down too.
@@ -94,10 +97,11 @@ The input common mode must be held by the driving stage in power-down too.
 | Block | File | Ports |
 |---|---|---|
 | input buffer | circuits/faiga_input_buffer.spice | vcc gnd inp inn bufp bufn vbn |
-| core: gain cell and output stage, drawn | circuits/faiga_core.spice, layout/faiga_core.py | vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn |
+| core: gain cell and output stage, drawn | circuits/faiga_core.spice, layout/faiga_core.py | vcc gnd bufp bufn outp outn vcas vctrl vcas2 vbn injp injn |
 | bias mirror | circuits/faiga_bias.spice | vcc gnd iref pd vbn vcas2 iref_dac |
 | control DAC | circuits/faiga_dac.spice | vcc gnd gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl |
-| top level | circuits/faiga.spice | vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd iref |
+| offset loop | circuits/faiga_offset.spice | vcc gnd outp outn ocen pd vbn injp injn |
+| top level | circuits/faiga.spice | vcc gnd inp inn outp outn gain4 gain3 gain2 gain1 gain0 pd ocen iref |
 
 The control DAC makes both cascode control voltages from one ladder top, so that only the code current and a PTAT offset separate vctrl from vcas. For this reason vcas comes from the DAC and not from the bias mirror. The bias mirror drives vbn through a 0.5 mA boost mirror and grounds every sink gate in power-down. After a release from power-down the DAC holds vbn low until its unit current has reached about two thirds of its final value, so the control difference is in place before any tail conducts and the gain approaches its final value from below.
 
