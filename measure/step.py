@@ -48,6 +48,30 @@ def check_step(time, signal, name, settle=1e-3, tail=0.1):
         raise ValueError(f"the {name} still moves by {drift:.2g} of its step at the end of the record")
 
 
+def trapezoidal_frequency(time, source, frequency, tolerance=1e-3):
+    """Frequencies at which a trapezoidal record shows the circuit's response at `frequency`.
+
+    At one fixed step h the trapezoidal rule is the bilinear map, so the record holds the
+    response at (2/h)·tan(πfh) where the circuit has it at 2πf. The step must stay the same
+    from the source's first move to the end, because a breakpoint or a rejected step warps
+    its stretch differently.
+    """
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    if source.shape != time.shape:
+        raise ValueError("the source and the time axis differ in length")
+    moved = np.nonzero(np.abs(source - source[0]) > 1e-6 * np.ptp(source))[0]
+    if moved.size == 0:
+        raise ValueError("the source carries no step")
+    widths = np.diff(time[max(moved[0] - 1, 0) : -1])
+    if widths.size < 16:
+        raise ValueError("too few steps after the source moves")
+    spacing = np.median(widths)
+    if not spacing > 0 or np.max(np.abs(widths / spacing - 1)) > tolerance:
+        raise ValueError("the time step varies over the response, so its warping can't be undone")
+    return np.arctan(np.pi * np.asarray(frequency, dtype=float) * spacing) / (np.pi * spacing)
+
+
 def transfer(time, source, output, frequency, min_source=0.1):
     """Transfer function from source to output, from one step response of each.
 

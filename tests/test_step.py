@@ -23,6 +23,15 @@ def record(numerator, denominator, length=41.0, spacing=0.005, edge=0.5, rise=0.
     return fine[keep] * NS, source[keep], output[keep]
 
 
+def trapezoidal_record(numerator, denominator, length=41.0, spacing=0.01, edge=0.51, width=0.02):
+    """Step response of a filter given in nanoseconds, as the trapezoidal rule makes it at one fixed step."""
+    time = np.arange(round(length / spacing) + 1) * spacing
+    source = 0.5e-3 * (1 + np.tanh((time - edge) / width))
+    system = signal.cont2discrete((numerator, denominator), spacing, method="bilinear")
+    _, output = signal.dlsim(system, source)
+    return time * NS, source, output[:, 0]
+
+
 def response(numerator, denominator, frequency):
     _, value = signal.freqs(numerator, denominator, 2 * np.pi * frequency * NS)
     return value
@@ -123,6 +132,24 @@ def test_slow_edge_fails():
     time, source, output = record([1], [0.1, 1], rise=2.0)
     with pytest.raises(ValueError, match="too slow"):
         step.transfer(time, source, output, [1e9])
+
+
+def test_trapezoidal_frequency_of_a_known_step():
+    time = np.arange(4101) * 10e-12
+    source = np.where(time > 0.5e-9, 1e-3, 0.0)
+    value = step.trapezoidal_frequency(time, source, [0.0, 1 / (np.pi * 10e-12), 6e9])
+    assert value[0] == 0.0
+    assert value[1] == pytest.approx(25e9, rel=1e-9)
+    assert value[2] == pytest.approx(5.9304e9, rel=1e-4)
+
+
+def test_trapezoidal_record_with_an_odd_step_fails():
+    time, source, output = trapezoidal_record([1], [0.1, 1])
+    keep = np.arange(time.size) != 2000
+    with pytest.raises(ValueError, match="varies"):
+        step.trapezoidal_frequency(time[keep], source[keep], [1e9])
+    with pytest.raises(ValueError, match="no step"):
+        step.trapezoidal_frequency(time, np.zeros_like(source), [1e9])
 
 
 def test_splice_takes_each_side():
