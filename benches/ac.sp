@@ -6,46 +6,52 @@ faiga ac response and small-signal step response at the top, middle and bottom c
 vpd pd 0 0
 
 * trapezoidal steps for the step response
-* At a 5 ps step Gear reads the group delay below 3 GHz up to 0.18 ps low against
-* a 1 ps run, and trapezoidal within 0.02 ps. AC does not depend on the method.
+* The step runs at one fixed 10 ps step with no source breakpoint, so the record is the
+* circuit's bilinear image and measure/step.py undoes its frequency warping. A pwl edge
+* would force backward-Euler steps at its corners, which no such map describes.
 .option method=trap
 
-* 2 mV differential step at 0.5 ns
-vsigp srcp cm dc 0 ac 0.5 pwl(0 0 0.5n 0 0.52n 1m)
-vsign srcn cm dc 0 ac -0.5 pwl(0 0 0.5n 0 0.52n -1m)
+* 2 mV differential step, tanh edge at 0.51 ns
+vsigp srcp edgep dc 0 ac 0.5
+vsign srcn edgen dc 0 ac -0.5
+bedgep edgep cm v = 0.5m*(1 + tanh((time - 0.51n)/20p))
+bedgen edgen cm v = -0.5m*(1 + tanh((time - 0.51n)/20p))
 
+* The step runs with the offset loop open, which equals the settled loop at zero offset
+* and keeps the loop's slow corner out of the 41 ns record. The loop's own group delay is
+* the closed AC's less the open AC's, in which AC's self-heating error cancels. Gain and
+* bandwidth come from the closed-loop AC.
 .control
 set num_threads=1
 save inp inn outp outn
+foreach code 31 16 0
+  if $code = 31
+    set name = top
+  end
+  if $code = 16
+    set name = mid
+  end
+  if $code = 0
+    set name = bottom
+  end
+  alterparam code=$code
 
-alterparam code=31
-reset
-ac dec 100 10meg 100g
-let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-wrdata ac_top.txt h
-tran 5p 41n 0 5p
-let vin = v(inp)-v(inn)
-let vo = v(outp)-v(outn)
-wrdata step_top.txt vin vo
+  alterparam loop=1
+  reset
+  ac dec 100 10meg 100g
+  let h = (v(outp)-v(outn))/(v(inp)-v(inn))
+  wrdata ac_{$name}.txt h
 
-alterparam code=16
-reset
-ac dec 100 10meg 100g
-let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-wrdata ac_mid.txt h
-tran 5p 41n 0 5p
-let vin = v(inp)-v(inn)
-let vo = v(outp)-v(outn)
-wrdata step_mid.txt vin vo
+  alterparam loop=0
+  reset
+  ac dec 100 10meg 10g
+  let h = (v(outp)-v(outn))/(v(inp)-v(inn))
+  wrdata ac_open_{$name}.txt h
 
-alterparam code=0
-reset
-ac dec 100 10meg 100g
-let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-wrdata ac_bottom.txt h
-tran 5p 41n 0 5p
-let vin = v(inp)-v(inn)
-let vo = v(outp)-v(outn)
-wrdata step_bottom.txt vin vo
+  tran 10p 41n 0 10p
+  let vin = v(inp)-v(inn)
+  let vo = v(outp)-v(outn)
+  wrdata step_{$name}.txt vin vo
+end
 .endc
 .end

@@ -6,9 +6,10 @@ import numpy as np
 from measure import step
 from measure.data import folder_parser, load_ac, load_waves, print_figures
 
-SPLICE = 3e9
-STEP_STOP = 5e9
-OVERLAP = (2e9, 3e9)
+SPLICE = 6e9
+STEP_STOP = 8e9
+OVERLAP = (5e9, 6e9)
+LOOP_AT = 0.3e9
 
 
 def magnitude_db(response):
@@ -44,13 +45,30 @@ def group_delay_variation(frequency, response, start=0.3e9, stop=20e9):
     return spread(frequency, group_delay(frequency, response), start, stop)
 
 
-def step_delay(frequency, time, source, output, stop=STEP_STOP):
-    """Group delay of a step response on the AC frequencies up to stop, nan above."""
+def step_delay(frequency, time, source, output, stop=STEP_STOP, trapezoidal=False):
+    """Group delay of a step response on the AC frequencies up to stop, nan above.
+
+    A trapezoidal record made at one fixed step is read at its warped frequencies.
+    """
     delay = np.full(len(frequency), np.nan)
     low = frequency <= stop
     if np.count_nonzero(low) < 3:
         raise ValueError("too few frequencies for the step response")
-    delay[low] = group_delay(frequency[low], step.transfer(time, source, output, frequency[low]))
+    at = step.trapezoidal_frequency(time, source, frequency[low]) if trapezoidal else frequency[low]
+    delay[low] = group_delay(frequency[low], step.transfer(time, source, output, at))
+    return delay
+
+
+def loop_delay(frequency, response, frequency_open, response_open):
+    """Group delay that closing the offset loop adds, on the AC frequencies, nan above the open sweep.
+
+    The open sweep must repeat the closed one's first frequencies.
+    """
+    count = len(frequency_open)
+    if count < 3 or count > len(frequency) or not np.allclose(frequency[:count], frequency_open, rtol=1e-9):
+        raise ValueError("the open-loop sweep does not repeat the closed sweep's frequencies")
+    delay = np.full(len(frequency), np.nan)
+    delay[:count] = group_delay(frequency[:count], response[:count]) - group_delay(frequency_open, response_open)
     return delay
 
 
@@ -84,16 +102,28 @@ def spread(frequency, delay, start=0.3e9, stop=20e9):
     return float(delay[band].max() - delay[band].min())
 
 
+def at_frequency(frequency, value, at):
+    known = np.isfinite(value)
+    if not np.any(known) or not frequency[known][0] <= at <= frequency[known][-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at), np.log10(frequency[known]), value[known]))
+
+
 def figures(folder, codes=("top", "mid", "bottom")):
     folder = Path(folder)
     result = {}
     overlaps = []
     for code in codes:
         frequency, response = load_ac(folder / f"ac_{code}.txt")
+        frequency_open, response_open = load_ac(folder / f"ac_open_{code}.txt")
         time, (source, output) = load_waves(folder / f"step_{code}.txt", 2)
-        delay_ac = group_delay(frequency, response)
-        delay_step = step_delay(frequency, time, source, output)
-        delay = splice(frequency, delay_ac, delay_step)
+
+        # open-loop step and AC, spliced, plus the loop's own delay
+        loop = loop_delay(frequency, response, frequency_open, response_open)
+        delay_open = np.full(len(frequency), np.nan)
+        delay_open[: len(frequency_open)] = group_delay(frequency_open, response_open)
+        delay_step = step_delay(frequency, time, source, output, trapezoidal=True)
+        delay = splice(frequency, group_delay(frequency, response), delay_step + loop)
         np.savetxt(folder / f"group_delay_{code}.txt", np.column_stack([frequency, delay]), fmt="%.9e")
 
         gain = gain_db(frequency, response)
@@ -101,7 +131,8 @@ def figures(folder, codes=("top", "mid", "bottom")):
         result[f"gain_{code}_db"] = gain
         result[f"bw_{code}_ghz"] = bandwidth(frequency, response) / 1e9
         result[f"gd_var_{code}_ps"] = spread(frequency, delay) * 1e12
-        result[f"gd_overlap_{code}_ps"] = overlap(frequency, delay_ac, delay_step) * 1e12
+        result[f"gd_overlap_{code}_ps"] = overlap(frequency, delay_open, delay_step) * 1e12
+        result[f"gd_loop_{code}_ps"] = at_frequency(frequency, loop, LOOP_AT) * 1e12
         result[f"lf_step_{code}_db"] = magnitude_db(gain_dc) - gain
         overlaps.append(result[f"gd_overlap_{code}_ps"])
     result["gd_overlap_ps"] = max(overlaps)

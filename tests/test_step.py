@@ -134,6 +134,21 @@ def test_slow_edge_fails():
         step.transfer(time, source, output, [1e9])
 
 
+def test_trapezoidal_record_at_its_warped_frequencies():
+    sweep = np.logspace(7, 10, 301)
+    w0 = 2 * np.pi * 5e9 * NS
+    numerator, denominator = [w0**2], [1, w0 / 0.7, w0**2]
+    time, source, output = trapezoidal_record(numerator, denominator)
+    expected = ac.group_delay(sweep, response(numerator, denominator, sweep))
+    band = (sweep >= 0.3e9) & (sweep <= 7.5e9)
+    warped = ac.step_delay(sweep, time, source, output, trapezoidal=True)
+    assert np.max(np.abs(warped[band] - expected[band])) < 1e-16
+    assert np.max(np.abs(expected[band] - closed_second_order(sweep[band], 5e9, 0.7))) < 0.01e-12
+    plain = ac.step_delay(sweep, time, source, output)
+    at = np.argmin(np.abs(sweep - 6e9))
+    assert plain[at] - expected[at] > 0.5e-12
+
+
 def test_trapezoidal_frequency_of_a_known_step():
     time = np.arange(4101) * 10e-12
     source = np.where(time > 0.5e-9, 1e-3, 0.0)
@@ -156,15 +171,26 @@ def test_splice_takes_each_side():
     frequency = np.logspace(9, 10, 101)
     delay_ac = np.full(101, 10e-12)
     delay_step = np.where(frequency <= 5e9, 12e-12, np.nan)
-    spliced = ac.splice(frequency, delay_ac, delay_step)
+    spliced = ac.splice(frequency, delay_ac, delay_step, at=3e9)
     assert np.all(spliced[frequency < 3e9] == 12e-12)
     assert np.all(spliced[frequency >= 3e9] == 10e-12)
     assert ac.spread(np.logspace(8, 11, 301), np.where(np.logspace(8, 11, 301) < 3e9, 12e-12, 10e-12)) == pytest.approx(2e-12)
 
 
+def test_splice_at_six_gigahertz():
+    frequency = np.logspace(9, 10, 101)
+    delay_step = np.where(frequency <= 8e9, 12e-12, np.nan)
+    spliced = ac.splice(frequency, np.full(101, 10e-12), delay_step)
+    assert np.all(spliced[frequency < 6e9] == 12e-12)
+    assert np.all(spliced[frequency >= 6e9] == 10e-12)
+
+
 def test_splice_fails_short_of_the_splice():
     frequency = np.logspace(9, 10, 101)
     delay_step = np.where(frequency <= 2.5e9, 12e-12, np.nan)
+    with pytest.raises(ValueError):
+        ac.splice(frequency, np.full(101, 10e-12), delay_step)
+    delay_step = np.where(frequency <= 5.5e9, 12e-12, np.nan)
     with pytest.raises(ValueError):
         ac.splice(frequency, np.full(101, 10e-12), delay_step)
 
@@ -176,19 +202,51 @@ def test_overlap_is_the_largest_difference_in_band():
     delay_step[frequency > 5e9] = np.nan
     first = frequency[frequency >= 2e9][0]
     expected = 0.2e-12 * (first / 2e9) ** -2
+    assert ac.overlap(frequency, delay_ac, delay_step, 2e9, 3e9) == pytest.approx(expected, rel=1e-9)
+    assert ac.overlap(frequency, delay_step, delay_ac, 2e9, 3e9) == pytest.approx(expected, rel=1e-9)
+    delay_step[frequency < 1.5e9] += 1e-12
+    assert ac.overlap(frequency, delay_ac, delay_step, 2e9, 3e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_overlap_of_the_thermal_error_from_five_to_six_gigahertz():
+    """AC's inverted thermal pair, 2·ε·ωp/ω² with ε = 7.8% and the pole at 30 MHz."""
+    frequency = np.logspace(9, 10, 101)
+    delay_step = np.where(frequency <= 8e9, 10e-12, np.nan)
+    delay_ac = 10e-12 + 2 * 0.078 * 30e6 / (2 * np.pi * frequency**2)
+    first = frequency[frequency >= 5e9][0]
+    expected = 2 * 0.078 * 30e6 / (2 * np.pi * first**2)
+    assert expected == pytest.approx(0.0298e-12, rel=0.01)
     assert ac.overlap(frequency, delay_ac, delay_step) == pytest.approx(expected, rel=1e-9)
     assert ac.overlap(frequency, delay_step, delay_ac) == pytest.approx(expected, rel=1e-9)
-    delay_step[frequency < 1.5e9] += 1e-12
+    delay_ac[frequency < 4.5e9] += 1e-12
+    delay_ac[frequency > 6.5e9] += 1e-12
     assert ac.overlap(frequency, delay_ac, delay_step) == pytest.approx(expected, rel=1e-9)
 
 
-def write_code(folder, code, lag):
-    """AC and step files of a 10 GHz pole, the AC lagging the step's by `lag` seconds."""
+def band_edges(start=0.3e9, stop=20e9):
+    """First and last frequency of the written sweep inside the group-delay band."""
+    frequency = np.logspace(7, 11, 401)
+    band = frequency[(frequency >= start) & (frequency <= stop)]
+    return band[0], band[-1]
+
+
+def high_pass(frequency, corner):
+    return 1j * frequency / corner / (1 + 1j * frequency / corner)
+
+
+def write_code(folder, code, lag, loop=None):
+    """AC and step files of a 10 GHz pole, the AC lagging the step's by `lag` seconds.
+
+    With a loop corner the closed-loop AC also carries a first-order high-pass there.
+    """
     tau = 1 / (2 * np.pi * 10e9 * NS)
     frequency = np.logspace(7, 11, 401)
     value = response([1], [tau, 1], frequency) * np.exp(-2j * np.pi * frequency * lag)
-    np.savetxt(folder / f"ac_{code}.txt", np.column_stack([frequency, value.real, value.imag]))
-    time, source, output = record([1], [tau, 1])
+    closed = value if loop is None else value * high_pass(frequency, loop)
+    np.savetxt(folder / f"ac_{code}.txt", np.column_stack([frequency, closed.real, closed.imag]))
+    below = frequency <= 10e9
+    np.savetxt(folder / f"ac_open_{code}.txt", np.column_stack([frequency[below], value[below].real, value[below].imag]))
+    time, source, output = trapezoidal_record([1], [tau, 1])
     np.savetxt(folder / f"step_{code}.txt", np.column_stack([time, source, time, output]))
 
 
@@ -200,13 +258,44 @@ def test_figures_pick_the_worst_overlap(tmp_path, lags):
     assert result["gd_overlap_top_ps"] == pytest.approx(lags[0] * 1e12, abs=0.005)
     assert result["gd_overlap_bottom_ps"] == pytest.approx(lags[1] * 1e12, abs=0.005)
     assert result["gd_overlap_ps"] == pytest.approx(0.08, abs=0.005)
-    expected = (closed_pole(0.3e9, 10e9) - closed_pole(20e9, 10e9) - lags[0]) * 1e12
+    edges = band_edges()
+    expected = (closed_pole(edges[0], 10e9) - closed_pole(edges[1], 10e9) - lags[0]) * 1e12
     assert result["gd_var_top_ps"] == pytest.approx(expected, abs=0.01)
     assert result["lf_step_top_db"] == pytest.approx(-20 * np.log10(np.abs(1 / (1 + 0.1j))), abs=0.01)
     saved = np.loadtxt(tmp_path / "group_delay_top.txt")
     assert saved.shape == (401, 2)
     below = saved[:, 0] < 3e9
     assert np.allclose(saved[below, 1], closed_pole(saved[below, 0], 10e9), atol=0.02e-12)
+
+
+def test_figures_add_the_loop_delay(tmp_path):
+    write_code(tmp_path, "top", 0.03e-12, loop=100e3)
+    result = ac.figures(tmp_path, codes=("top",))
+    loop = closed_pole(0.3e9, 100e3)
+    assert loop == pytest.approx(0.17684e-12, rel=1e-4)
+    assert result["gd_loop_top_ps"] == pytest.approx(loop * 1e12, rel=2e-3)
+    edges = band_edges()
+    expected = (closed_pole(edges[0], 10e9) + closed_pole(edges[0], 100e3) - closed_pole(edges[1], 10e9) - 0.03e-12) * 1e12
+    assert result["gd_var_top_ps"] == pytest.approx(expected, abs=0.005)
+    assert result["gd_overlap_top_ps"] == pytest.approx(0.03, abs=0.005)
+    saved = np.loadtxt(tmp_path / "group_delay_top.txt")
+    at = np.argmin(np.abs(saved[:, 0] - 1e9))
+    assert saved[at, 1] == pytest.approx(closed_pole(saved[at, 0], 10e9) + closed_pole(saved[at, 0], 100e3), abs=0.005e-12)
+
+
+def test_missing_open_loop_file_fails(tmp_path):
+    write_code(tmp_path, "top", 0.0)
+    (tmp_path / "ac_open_top.txt").unlink()
+    with pytest.raises(ValueError):
+        ac.figures(tmp_path, codes=("top",))
+
+
+def test_open_loop_sweep_short_of_the_splice_fails(tmp_path):
+    write_code(tmp_path, "top", 0.0)
+    table = np.loadtxt(tmp_path / "ac_open_top.txt")
+    np.savetxt(tmp_path / "ac_open_top.txt", table[table[:, 0] < 5.5e9])
+    with pytest.raises(ValueError):
+        ac.figures(tmp_path, codes=("top",))
 
 
 def test_missing_step_file_fails(tmp_path):
