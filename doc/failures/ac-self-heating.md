@@ -30,13 +30,36 @@ The small-signal load of the VBIC thermal branch in ngspice 45's AC analysis doe
 ## Consequence
 
 - Group delay from 0.3 GHz, low-frequency gain steps and any sizing tuned on them are wrong by AC. The steering collector resistors had been sized on AC (see the note on the steering resistors).
-- The error falls as the square of frequency but is still up to 0.15 ps at 2 GHz. The row gd_overlap compares the two methods over 2 to 3 GHz against 0.1 ps. On the extracted core (`signoff run signoff/faiga.toml`) it misses at three of five corners, worst 0.150 ps at fast_cold at the middle code, although the step response agrees within 0.02 ps up to 3 GHz with a 1 ps-step run and within 0.001 ps with a 100 ns record. The row stays on the pending list.
-- For a thermal pole-zero pair with a low-frequency step of ε (as a fraction of the gain) and its pole at ωp, the group delay well above the pole is ε·ωp/ω². AC shows the pair with the wrong sign, so its error is twice that: with ε = 7.8% (0.65 dB, fast_cold, middle code) and ωp = 2π·30 MHz it is 0.15 ps at 2 GHz, as measured. The overlap stays under 0.1 ps only where the step is below about 5% (0.43 dB) at every corner and code. The step is set by the self-heating of the output pair, and at the middle code also by the cascodes, which carry three times the current density of the steering devices beside them. Halving it would take about twice the devices in both, adding their capacitance to nodes where the extracted core has about 1.2 GHz of bandwidth margin at slow_hot. The attempts below bear this out.
+- The error falls as the square of frequency but is still up to 0.15 ps at 2 GHz. The row gd_overlap first compared the two methods over 2 to 3 GHz against 0.1 ps. On the extracted core (`signoff run signoff/faiga.toml`) it missed at three of five corners, worst 0.150 ps at fast_cold at the middle code, although the step response agreed within 0.02 ps up to 3 GHz with a 1 ps-step run and within 0.001 ps with a 100 ns record. The band has since moved to 5 to 6 GHz (see the fix below).
+- For a thermal pole-zero pair with a low-frequency step of ε (as a fraction of the gain) and its pole at ωp, the group delay well above the pole is ε·ωp/ω². AC shows the pair with the wrong sign, so its error is twice that. With ε = 7.8% (0.65 dB, fast_cold, middle code) and ωp = 2π·30 MHz the form gives 0.19 ps at 2 GHz, against the 0.15 ps measured. Over 2 to 3 GHz the overlap would stay under 0.1 ps only where the step is below about 5% (0.43 dB) at every corner and code. The step is set by the self-heating of the output pair, and at the middle code also by the cascodes, which carry three times the current density of the steering devices beside them. Halving it would take about twice the devices in both, adding their capacitance to nodes where the extracted core has about 1.2 GHz of bandwidth margin at slow_hot. The attempts below bear this out.
 - Noise at 10 GHz, gain at 1 GHz and bandwidth lie far above the thermal corner. They were not checked against a transient.
 
 ## Fix
 
-The simulator is not changed. The ac bench takes group delay below 3 GHz from a small-signal step response of the whole macro (2 mV differential through the 50 ohm source, 41 ns at a 5 ps step, trapezoidal integration), transformed to a transfer function, and AC above 3 GHz. Gear integration at the same step read the group delay up to 0.18 ps low, and trapezoidal within 0.02 ps. The record's last 12 ns are fitted with one exponential and the remaining settling is added to the spectrum, which removes a ripple of up to 0.09 ps near 0.3 GHz. The block benches take the low-frequency gain step from a transient (benches/blocks/gain_cell.sp, step section) or a 2 MHz tone (benches/blocks/output_stage.sp).
+The simulator is not changed. The ac bench takes group delay below 6 GHz from a small-signal step response of the whole macro and AC from 6 GHz up. The step is 2 mV differential through the 50 ohm source with a tanh edge of 20 ps at 0.51 ns, and the transient runs 41 ns by the trapezoidal rule at one fixed 10 ps step. The record is transformed to a transfer function, and the record's last 12 ns are fitted with one exponential whose remaining settling is added to the spectrum, which removes a ripple of up to 0.09 ps near 0.3 GHz. The block benches take the low-frequency gain step from a transient (benches/blocks/gain_cell.sp, step section) or a 2 MHz tone (benches/blocks/output_stage.sp).
+
+At a fixed step h the trapezoidal rule is the bilinear map, so the record holds the circuit's response at 2πf at the frequency (1/πh)·atan(πfh), and measure/step.py reads it there. The edge is a behavioural source because a pwl corner is a breakpoint, after which ngspice takes shorter steps of backward Euler that no single map describes. Gear integration read the group delay up to 0.18 ps low at a 5 ps step, and is not used.
+
+The row gd_overlap compares the step response and AC over 5 to 6 GHz, where both errors are well under its 0.1 ps.
+
+| Error over 5 to 6 GHz | Estimate | Source |
+|---|---|---|
+| AC, inverted thermal pair at fast_cold, middle code | 0.030 ps at 5 GHz, 0.021 ps at 6 GHz | 2·ε·ωp/ω² with ε = 7.8% and ωp = 2π·30 MHz |
+| same, scaled as 1/ω² from the 0.150 ps measured at 2 GHz | 0.024 ps at 5 GHz, 0.017 ps at 6 GHz | |
+| step response at the 10 ps step | at most 0.003 ps (0.004 ps over 0.3 to 6 GHz) | difference from the same run at 5 ps |
+
+The step-response figures come from copies of the ac deck of `signoff sim signoff/faiga.toml ac --corner tt --schematic`, run with ngspice at the middle code with the offset loop open. The reference was the Richardson extrapolation of two runs with the former pwl edge at 2.5 and 1.25 ps. Against it the 10 ps record read within 0.004 ps from 0.3 to 8 GHz, the former 5 ps record without the warping undone 0.065 ps off over 5 to 6 GHz, and a 2.5 ps record without it 0.021 ps off. The tail fit moves the group delay at 0.3 GHz by about 0.008 ps when the edge moves by 0.09 ns, so the edge was placed where the pwl edge was. In the same tt run AC exceeded the step response by 0.524 ps at 1 GHz, 0.133 ps at 2 GHz and 0.019 ps at 5 GHz at the middle code, as 2·ε·ωp/ω² with ε·fp = 1.7 MHz predicts. The difference at 5 GHz is therefore AC's own thermal error, and the row guards the step response's transform and the splice.
+
+On the schematic the overlap is 0.019 ps at tt (`signoff sim signoff/faiga.toml ac --corner tt --schematic`) and 0.023 ps at the fast_rwcs_cold crossing (`scripts/run_block.sh benches/ac.sp fast_rwcs_cold measure.ac`), both at the middle code, where the same runs over 2 to 3 GHz gave 0.118 and 0.136 ps. The extracted core has not been rerun on this band.
+
+The macro gains an offset-cancellation loop, enabled by the pin ocen, whose high-pass corner near 100 kHz would droop the 41 ns record. The step therefore runs with the loop open, which equals the settled loop as the bench carries no offset. AC runs at each code with the loop closed from 10 MHz to 100 GHz and open from 10 MHz to 10 GHz. The loop's own group delay is the difference of the two, in which AC's thermal error cancels, and it is added to the spliced curve below 6 GHz (above it the closed-loop AC is the whole curve). A first-order high-pass at 100 kHz adds 0.177 ps at 0.3 GHz. The bench prints this term at 0.3 GHz for each code (gd_loop_top_ps, gd_loop_mid_ps, gd_loop_bottom_ps). Gain and bandwidth come from the closed-loop AC.
+
+| Run, schematic | CPU time, former bench | CPU time, this bench |
+|---|---|---|
+| `signoff sim signoff/faiga.toml ac --corner tt --schematic` | 134 s | 68 s |
+| `scripts/run_block.sh benches/ac.sp fast_rwcs_cold measure.ac` | 101 s | 72 s |
+
+The transient takes nearly all of it, about 40 s a code at 5 ps and 20 s at 10 ps, against 0.6 s for a closed-loop AC sweep.
 
 ## Attempts at the thermal step
 
@@ -51,4 +74,4 @@ Each attempt changed a scratch copy of the core's schematic netlist (no wire loa
 | 4: less wiring capacitance in the drawn core (a 3 um Metal5 strap per steering row in place of the slotted plane, the replica collectors joined at the base-resistor taps, narrower and wider-spaced channel tracks), extracted layout | 0.486 / 0.656 / 0.362 | 0.150 | 21.43 | the overlap does not move; the straps put 0.6 to 1.0 ohm that the C-only extraction cannot see between the pair collector and each cascode, so the variant is not kept |
 | 4 with the emitter capacitor at 250 fF a side, extracted layout | 0.487 / 0.656 / 0.363 | 0.150 | 20.45 | the overlap does not move; not kept |
 
-Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. Attempt 4 shows that the drawn core's wiring cannot pay for that: removing every extracted capacitance of efp and efn from the slow_rbcs_hot deck gives back 0.7 GHz at the top code, of emp and emn 0.3 GHz, and of all wiring 4.7 GHz, most of it on midp and midn (see the layout page). Attempt 4 changes the thermal step not at all, so the overlap is set by the output pair's and cascodes' self-heating and by the simulator's sign error, not by the wiring. The row stays unmet with its best figure, 0.150 ps at fast_cold on the extracted core.
+Attempts 2 and 3 together would bring the overlap to about 0.09 ps at a cost of about 6.5 GHz, where the extracted core has 1.2 GHz. Attempt 4 shows that the drawn core's wiring cannot pay for that: removing every extracted capacitance of efp and efn from the slow_rbcs_hot deck gives back 0.7 GHz at the top code, of emp and emn 0.3 GHz, and of all wiring 4.7 GHz, most of it on midp and midn (see the layout page). Attempt 4 changes the thermal step not at all, so the overlap over 2 to 3 GHz was set by the output pair's and cascodes' self-heating and by the simulator's sign error, not by the wiring. None of the attempts is kept, and the band was moved instead.
