@@ -60,10 +60,10 @@ def test_loop_delay_of_a_high_pass_at_100_khz():
     assert np.all(np.isnan(delay[count:]))
     omega, corner = 2 * np.pi * 0.3e9, 2 * np.pi * 100e3
     expected = (1 / corner) / (1 + (omega / corner) ** 2)
-    assert expected == pytest.approx(0.17684e-12, rel=1e-4)
-    assert ac.at_frequency(frequency, delay, 0.3e9) == pytest.approx(expected, rel=2e-3)
+    assert expected * 1e12 == pytest.approx(0.17684, rel=1e-4)
+    assert ac.at_frequency(frequency, delay, 0.3e9) * 1e12 == pytest.approx(expected * 1e12, rel=2e-3)
     reverse = ac.loop_delay(frequency, opened, frequency[:count], (opened * high_pass(frequency, 100e3))[:count])
-    assert ac.at_frequency(frequency, reverse, 0.3e9) == pytest.approx(-expected, rel=2e-3)
+    assert ac.at_frequency(frequency, reverse, 0.3e9) * 1e12 == pytest.approx(-expected * 1e12, rel=2e-3)
 
 
 def test_loop_delay_needs_the_closed_sweeps_frequencies():

@@ -174,7 +174,7 @@ def test_splice_takes_each_side():
     spliced = ac.splice(frequency, delay_ac, delay_step, at=3e9)
     assert np.all(spliced[frequency < 3e9] == 12e-12)
     assert np.all(spliced[frequency >= 3e9] == 10e-12)
-    assert ac.spread(np.logspace(8, 11, 301), np.where(np.logspace(8, 11, 301) < 3e9, 12e-12, 10e-12)) == pytest.approx(2e-12)
+    assert ac.spread(np.logspace(8, 11, 301), np.where(np.logspace(8, 11, 301) < 3e9, 12e-12, 10e-12)) * 1e12 == pytest.approx(2)
 
 
 def test_splice_at_six_gigahertz():
@@ -202,10 +202,10 @@ def test_overlap_is_the_largest_difference_in_band():
     delay_step[frequency > 5e9] = np.nan
     first = frequency[frequency >= 2e9][0]
     expected = 0.2e-12 * (first / 2e9) ** -2
-    assert ac.overlap(frequency, delay_ac, delay_step, 2e9, 3e9) == pytest.approx(expected, rel=1e-9)
-    assert ac.overlap(frequency, delay_step, delay_ac, 2e9, 3e9) == pytest.approx(expected, rel=1e-9)
+    assert ac.overlap(frequency, delay_ac, delay_step, 2e9, 3e9) * 1e12 == pytest.approx(expected * 1e12, rel=1e-9)
+    assert ac.overlap(frequency, delay_step, delay_ac, 2e9, 3e9) * 1e12 == pytest.approx(expected * 1e12, rel=1e-9)
     delay_step[frequency < 1.5e9] += 1e-12
-    assert ac.overlap(frequency, delay_ac, delay_step, 2e9, 3e9) == pytest.approx(expected, rel=1e-9)
+    assert ac.overlap(frequency, delay_ac, delay_step, 2e9, 3e9) * 1e12 == pytest.approx(expected * 1e12, rel=1e-9)
 
 
 def test_overlap_of_the_thermal_error_from_five_to_six_gigahertz():
@@ -215,12 +215,12 @@ def test_overlap_of_the_thermal_error_from_five_to_six_gigahertz():
     delay_ac = 10e-12 + 2 * 0.078 * 30e6 / (2 * np.pi * frequency**2)
     first = frequency[frequency >= 5e9][0]
     expected = 2 * 0.078 * 30e6 / (2 * np.pi * first**2)
-    assert expected == pytest.approx(0.0298e-12, rel=0.01)
-    assert ac.overlap(frequency, delay_ac, delay_step) == pytest.approx(expected, rel=1e-9)
-    assert ac.overlap(frequency, delay_step, delay_ac) == pytest.approx(expected, rel=1e-9)
+    assert expected * 1e12 == pytest.approx(0.0298, rel=0.01)
+    assert ac.overlap(frequency, delay_ac, delay_step) * 1e12 == pytest.approx(expected * 1e12, rel=1e-9)
+    assert ac.overlap(frequency, delay_step, delay_ac) * 1e12 == pytest.approx(expected * 1e12, rel=1e-9)
     delay_ac[frequency < 4.5e9] += 1e-12
     delay_ac[frequency > 6.5e9] += 1e-12
-    assert ac.overlap(frequency, delay_ac, delay_step) == pytest.approx(expected, rel=1e-9)
+    assert ac.overlap(frequency, delay_ac, delay_step) * 1e12 == pytest.approx(expected * 1e12, rel=1e-9)
 
 
 def band_edges(start=0.3e9, stop=20e9):
@@ -272,7 +272,7 @@ def test_figures_add_the_loop_delay(tmp_path):
     write_code(tmp_path, "top", 0.03e-12, loop=100e3)
     result = ac.figures(tmp_path, codes=("top",))
     loop = closed_pole(0.3e9, 100e3)
-    assert loop == pytest.approx(0.17684e-12, rel=1e-4)
+    assert loop * 1e12 == pytest.approx(0.17684, rel=1e-4)
     assert result["gd_loop_top_ps"] == pytest.approx(loop * 1e12, rel=2e-3)
     edges = band_edges()
     expected = (closed_pole(edges[0], 10e9) + closed_pole(edges[0], 100e3) - closed_pole(edges[1], 10e9) - 0.03e-12) * 1e12
