@@ -5,6 +5,9 @@ faiga ac response and small-signal step response at the top, middle and bottom c
 .param code=31
 vpd pd 0 0
 
+* ngspice's AC stamps the HBT self-heating with the wrong sign, so measure/ac.py takes group
+* delay below 6 GHz from the step response and gain and bandwidth from AC.
+
 * trapezoidal steps for the step response
 * The step runs at one fixed 10 ps step with no source breakpoint, so the record is the
 * circuit's bilinear image and measure/step.py undoes its frequency warping. A pwl edge
