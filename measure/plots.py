@@ -91,7 +91,7 @@ def frequency_plots(folder, output):
         sources.add(spliced)
         axis_delay.semilogx(delay_frequency / 1e9, delay * 1e12, label=f"code {code}")
     if sources == {True}:
-        method = "transient below 3 GHz"
+        method = "transient below 6 GHz"
     elif sources == {False}:
         method = "AC"
     else:
