@@ -304,64 +304,75 @@ def steering(side, y, top_y, emitter_track):
 
 
 def compensation(side, top_y, low_y, riser):
-    """Replica pair of a side from unit devices: nine Q8 in a row beside the loads and four Q7 centred
-    under it. Every unit reaches one Metal3 emitter plane through the same via array, so no copy sees
-    more wiring than another. The Q8 collectors leave at the inner end; the injection resistor sits
-    at the outer end, next to the edge."""
+    """Replica pair of a side: three Q8 units in a row from the loads outward and four Q7 units
+    centred under it. Every emitter reaches one Metal3 plane through the same four Via2 cuts, so
+    no copy sees more wiring than another. The Q8 collectors leave at the inner end and the
+    injection resistor hangs from the outer end."""
     sign = -1 if side == "p" else 1
+    inner = 32.75
 
-    def at(step):
-        return sign * (32.75 + UNIT / 2 + step * UNIT)
+    def row(nx, count, start, y, prefix):
+        width = 1.85 * (nx - 1) + UNIT
+        devices = []
+        for step, letter in zip(range(count), "abcd"):
+            middle = sign * (start + width * (step + 0.5))
+            devices.append(Hbt(nx, middle - 0.925 * (nx - 1), y, f"{prefix}{side}{letter}"))
+        return sorted(devices, key=lambda device: device.x)
 
-    def span(x1, x2):
-        return min(x1, x2), max(x1, x2)
-
-    upper = sorted((Hbt(1, at(step), top_y, f"XQ8{side}{letter}") for step, letter in enumerate("abcdefghi")),
-                   key=lambda device: device.x)
-    lower = sorted((Hbt(1, at(3 + step), low_y, f"XQ7{side}{letter}") for step, letter in enumerate("abcd")),
-                   key=lambda device: device.x)
+    q8_width = 1.85 * 2 + UNIT
+    upper = row(3, 3, inner, top_y, "XQ8")
+    lower = row(1, 4, inner + (3 * q8_width - 4 * UNIT) / 2, low_y, "XQ7")
+    centre = sign * (inner + 1.5 * q8_width)
+    first, last = (upper[-1], upper[0]) if side == "p" else (upper[0], upper[-1])
     pins = {}
 
     # emitters on one plane
     plane = db.Region()
-    for row in (upper, lower):
-        join(row, "c")
-        join(row, "b")
-        # the emitter bridges stop at mid height, clear of the collector bridges on midp
-        for first, second in zip(row, row[1:]):
-            box("Metal2", first.e[2] - 0.1, first.e[1], second.e[0] + 0.1, first.y + 0.1)
-        for device in row:
-            stack(device.x - 0.9, device.e[1], device.x + 0.9, device.y - 0.1, "Metal2", "Metal3")
-        strip = db.DBox(row[0].x - 0.9, row[0].y - 3.0, row[-1].x + 0.9, row[0].y - 0.1)
+    for devices in (upper, lower):
+        join(devices, "b")
+        for left, right in zip(devices, devices[1:]):
+            box("Metal1", left.c[2] - 0.1, left.c[1], right.c[0] + 0.1, left.c[1] + 0.24)
+        for device in devices:
+            for finger in range(device.nx):
+                x = device.x + 1.85 * finger
+                stack(x - 0.9, device.e[1], x + 0.9, device.y - 0.1, "Metal2", "Metal3")
+        strip = db.DBox(devices[0].e[0] + 0.025, devices[0].y - 2.2, devices[-1].e[2] - 0.025, devices[0].y - 0.1)
         plane += db.Region(strip.to_itype(layout.dbu))
-    left, right = span(lower[0].left, lower[-1].right)
-    plane += db.Region(db.DBox(left, low_y - 3.0, right, top_y - 3.0).to_itype(layout.dbu))
-    plane -= db.Region(db.DBox(riser - 0.65, low_y - 3.0, riser + 0.65, low_y - 1.0).to_itype(layout.dbu))
+    # the plane starts above the stn landings under the n-side Q7 row
+    plane += db.Region(db.DBox(lower[0].left, low_y - 2.2, lower[-1].right, top_y - 2.2).to_itype(layout.dbu))
+    plane -= db.Region(db.DBox(riser - 0.65, low_y - 2.2, riser + 0.65, low_y - 1.0).to_itype(layout.dbu))
     top.shapes(index["Metal3"]).insert(plane)
-    pins[f"comp{side}"] = [(at(4.5), low_y - 3.0)]
+    pins[f"comp{side}"] = [(centre, low_y - 2.2)]
 
     # q8 collectors on a line beside the loads
     line = sorted((sign * 32.15, sign * 32.55))
-    box("Metal1", at(0) - sign * 0.925, top_y + 1.01, line[0] if side == "p" else line[1], top_y + 1.25)
+    edge = first.c[2] if side == "p" else first.c[0]
+    box("Metal1", edge + sign * 0.1, first.c[1], line[0] if side == "p" else line[1], first.c[1] + 0.24)
     pins[f"line{side}"] = line
 
-    # bases below the rows and down to the channel
-    for x, y, net in ((at(0), top_y, "vctrl"), (at(5), low_y, "vcas")):
+    # q8 bases down the gap at the inner end, q7 bases down from the second unit
+    gap = sign * (inner + (3 * q8_width - 4 * UNIT) / 4)
+    end = first.b[2] if side == "p" else first.b[0]
+    box("Metal1", end, first.b[1], gap - sign * 0.2, first.b[3])
+    q7 = lower[-2] if side == "p" else lower[1]
+    for x, y, net in ((gap, top_y, "vctrl"), (q7.x, low_y, "vcas")):
         box("Metal1", x - 0.2, y - 4.1, x + 0.2, y - 1.02)
         stack(x - 0.2, y - 4.1, x + 0.2, y - 3.5, "Metal1", "Metal3")
         pins[net] = [(x, y - 4.1, 0.2)]
 
-    # q7 collectors out past the row end to a topmetal2 drop
-    outer = span(at(6) + sign * 0.925, sign * 82.5)
-    box("Metal1", outer[0], low_y + 1.01, outer[1], low_y + 1.25)
-    supply = span(sign * 80.3, sign * 82.5)
-    stack(supply[0], low_y + 0.3, supply[1], low_y + 2.6, "Metal1", "TopMetal2")
-    pins["vcc"] = [(supply, low_y + 0.3)]
+    # q7 collectors inward to the end dummy of the load row
+    closest = lower[-1] if side == "p" else lower[0]
+    edge = closest.c[2] if side == "p" else closest.c[0]
+    span = sorted((edge + sign * 0.1, sign * 29.0))
+    box("Metal1", span[0], low_y + 1.01, span[1], low_y + 1.51)
+    pins["vcc"] = [(sorted((sign * 29.0, sign * 29.48)), low_y + 1.01)]
 
-    # injection resistor, its signal head on the collector row
-    body = at(8) + sign * (3.35 + 0.9 + 0.25)
-    resistor = Resistor(0.5, 2, body - 0.25, top_y + 1.01 - 2.13, f"XRi{side}")
-    box("Metal1", resistor.high[0] if side == "p" else resistor.high[2], top_y + 1.01, at(8), top_y + 1.25)
+    # injection resistor, its signal head on the last collector strip
+    body = last.left - 1.4 if side == "p" else last.right + 0.9
+    resistor = Resistor(0.5, 4, body, last.c[1] - 4.13, f"XRi{side}")
+    head = resistor.high[2] if side == "p" else resistor.high[0]
+    edge = last.c[0] if side == "p" else last.c[2]
+    box("Metal1", head, last.c[1], edge - sign * 0.1, last.c[1] + 0.24)
     # the head alone is under the minimum area of the via pads
     x1, y1, x2, y2 = resistor.low
     stack(x1, y1 - 0.1, x2, y2, "Metal1", "Metal5")
@@ -507,11 +518,13 @@ def side_sinks(side, comp, resistor, replica_y, follower_y):
     replica, follower = sinks
 
     # replica emitter plane to its sink
+    # the arm runs on Metal2 above the steering collector tabs and rises between two steering
+    # collector columns, so that the sink takes the plane at its centre
     x, y = comp
-    box("Metal2", replica.x1 if side == "p" else x - 1, replica.drain[1], x + 1 if side == "p" else replica.x2,
-        replica.drain[3])
-    stack(x - 1, replica.drain[1], x + 1, replica.drain[3], "Metal2", "Metal3")
-    box("Metal3", x - 1, replica.drain[3], x + 1, y + 0.1)
+    arm = (replica.drain[3] - 2.2, replica.drain[3])
+    box("Metal2", min(x - 1, replica.x1), arm[0], max(x + 1, replica.x2), arm[1])
+    box("Metal2", x - 1, arm[0], x + 1, y + 1.0)
+    stack(x - 1, y, x + 1, y + 1.0, "Metal2", "Metal3")
 
     # follower sink resistor to its sink
     low = resistor.low
@@ -570,6 +583,10 @@ def draw():
     followers_at = 61.0
     found = followers(followers_at)
 
+    # q7 collectors up to the end dummies
+    for (x1, x2), y in pins["vcc"]:
+        box("Metal1", x1, y, x2, supply[0])
+
     # replica collectors up to the far end of the base resistor head
     for side in "pn":
         line, head = pins[f"line{side}"], found[f"head{side}"]
@@ -583,7 +600,6 @@ def draw():
         box("Metal3", min(head[0], x1), head[1], max(head[2], x2), head[3])
         box("Metal3", x1, y1, x2, head[3])
         stack(x1, y1, x2, y2, "Metal2", "Metal3")
-    replica_collector = (52.0 + 3.78 - 0.5, 52.0 + 3.78 + 1.8)
     channel(pins, {net: (channel_y + offset, half, landing) for net, (offset, half, landing) in levels.items()})
 
 
@@ -669,9 +685,6 @@ def draw():
         stack(x - 2, strap + 0.3, x + 2, strap + 2.3, "Metal2", "TopMetal2")
     box("TopMetal2", -29.5, strap + 0.3, 29.5, strap + 2.3)
     stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
-    for (x1, x2), y in pins["vcc"]:
-        box("TopMetal2", x1, y, x2, replica_collector[1])
-    box("TopMetal2", -82.5, replica_collector[0], 82.5, replica_collector[1])
     for x in (-14.525, 14.525):
         stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)
