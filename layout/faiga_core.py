@@ -369,7 +369,7 @@ def compensation(side, top_y, low_y, riser):
 
     # injection resistor, its signal head on the last collector strip
     body = last.left - 1.4 if side == "p" else last.right + 0.9
-    resistor = Resistor(0.5, 4, body, last.c[1] - 4.13, f"XRi{side}")
+    resistor = Resistor(0.5, 2, body, last.c[1] - 2.13, f"XRi{side}")
     head = resistor.high[2] if side == "p" else resistor.high[0]
     edge = last.c[0] if side == "p" else last.c[2]
     box("Metal1", head, last.c[1], edge - sign * 0.1, last.c[1] + 0.24)

@@ -23,7 +23,7 @@ The pair, the RE3 segments and the load array are split in the schematic as draw
 
 The compensation copies are drawn as the schematic splits them, four Q7 units (Nx = 1) and three Q8 units (Nx = 3) a side. The kit draws the emitter area of each instance once, so matching improves with the number of instances, while every Q8 instance adds its own collector-substrate capacitance on midp or midn. The units of a row abut without a gap, and the Q7 row is centred under the Q8 row. The Q8 collectors are joined by Metal1 bridges at the collector strips and leave the row at its inner end, where a short Metal1 line takes them up to the far end of the follower base resistor's lower head, which is on midp. The Q8 collectors therefore need no channel track. The Q8 bases drop to the vctrl track through the 2.2 um gap between the inner ends of the two rows, and the Q7 bases drop to the vcas track from the second unit. The Q7 collectors run inward on Metal1 to the vcc head of the end dummy of the load row. Every emitter reaches one Metal3 plane through its own four Via2 cuts, so no copy sees more emitter wiring than another, and the rows have no emitter bridges. The plane covers the lower half of the Q8 row and the whole Q7 row. It starts above the stn landings of the channel, which stand under the n-side Q7 row. The replica sink takes the plane at its centre through a Metal2 arm that passes above the steering collector tabs and rises between two steering collector columns.
 
-The injection resistors XRip and XRin (2 kΩ, w = 0.5 um, l = 4 um) hang from the outer end of the Q8 rows, each with its midp or midn head on the last collector strip. injp and injn run on Metal5 from the lower head to x = ∓101 um, beside the vbn rails at the outer edges, and are labelled there. The run is 37 um long, from the end of the Q8 row 64 um from the axis. Metal5 is kept for it because its fringe capacitance, which dominates on a wire this narrow, is the lowest of the kit's metals in the extraction rules. The resistor hides little of a small capacitance at 20 GHz. In a trial on a first version of this drawing with 1 kΩ resistors (`signoff sim` of the core bench at slow_hot, extracted layout, 2026-12-21), 3.9 fF of Metal2 on injp and injn out to the cell edge lowered core_bw_top by 0.43 GHz, about 0.11 GHz a femtofarad, which is the rate on midp. Any wire that the top level adds to injp or injn costs bandwidth at that rate.
+The injection resistors XRip and XRin (1 kΩ, w = 0.5 um, l = 2 um) hang from the outer end of the Q8 rows, each with its midp or midn head on the last collector strip. injp and injn run on Metal5 from the lower head to x = ∓101 um, beside the vbn rails at the outer edges, and are labelled there. The run is 37 um long, from the end of the Q8 row 64 um from the axis. Metal5 is kept for it because its fringe capacitance, which dominates on a wire this narrow, is the lowest of the kit's metals in the extraction rules. The resistor hides little of a small capacitance at 20 GHz. In a trial on a first version of this drawing (`signoff sim` of the core bench at slow_hot, extracted layout, 2026-12-21), 3.9 fF of Metal2 on injp and injn out to the cell edge lowered core_bw_top by 0.43 GHz, about 0.11 GHz a femtofarad, which is the rate on midp. Any wire that the top level adds to injp or injn costs bandwidth at that rate.
 
 The extraction pools the emitters of parallel npn13G2 with identical terminals and splits the pool by the schematic's Nx, so the netlist that every row simulates can hold fewer instances than the drawing. Counts a side, from the extracted netlist of the sign-off run of 2026-12-21 named below:
 
