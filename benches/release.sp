@@ -2,36 +2,45 @@ faiga offset after release from power-down, offset loop starting from zero corre
 .include ../circuits/faiga.spice
 .include rig.spice
 .include code.spice
-.param code=31 offset=25m asleep=1 loop=0 enable=100n
+.param code=31 offset=25m asleep=1 loop=0 enable=100n hold=2.5
 
 * A 25 mV dc input offset gives about 300 mV at the output at code 31, the size of
-* the largest of the 30 mismatch samples. Power-down with ocen low equalizes the
-* integrator, and pd falls as ocen rises at 100 ns.
+* the largest of the 30 mismatch samples. pd falls as ocen rises at 100 ns.
 vpd pd 0 pwl(0 {asleep*vdd} 100n {asleep*vdd} 100.02n 0)
-.ic v(xdut.xoffset.holdp)={vdd-0.9} v(xdut.xoffset.holdn)={vdd-0.9}
 vsigp srcp cm {offset/2}
 vsign srcn cm {-offset/2}
+
+* integrator discharged: both hold nodes at the settled loop's common mode
+* The hold nodes float in power-down, so the operating point needs them set.
+.ic v(xdut.xoffset.holdp)={hold} v(xdut.xoffset.holdn)={hold}
 
 .control
 set num_threads=1
 save outp outn
 
-* settled loop, then the release, 20 us before the figure
+* settled loop
 alterparam asleep=0
 alterparam loop=1
 reset
 op
 let final = (v(outp)-v(outn))*1000
 set final = $&final
+let hold = (v(xdut.xoffset.holdp)+v(xdut.xoffset.holdn))/2
+set hold = $&hold
+
+* release, and the offset 50 us later against the settled one
 alterparam asleep=1
 alterparam loop=0
+alterparam hold=$hold
 reset
-tran 10n 22u 0 50n
+tran 10n 52u 0 50n
 let vo = (v(outp)-v(outn))*1000
-meas tran at_settle find vo at=20.1u
-let error_mv = at_settle-$final
+meas tran at_time find vo at=50.1u
+let error_mv = at_time-$final
+let time_us = 50
 echo "final_mv = $final"
 echo "error_mv = $&error_mv"
+echo "time_us = $&time_us"
 wrdata release.txt vo
 .endc
 .end
