@@ -2,10 +2,14 @@ faiga wake-up from power-down at the top, middle and bottom codes
 .include ../circuits/faiga.spice
 .include rig.spice
 .include code.spice
-.param code=31 amp=0.02 asleep=1
+.param code=31 amp=0.02 asleep=1 hold=2.5
 vpd pd 0 pwl(0 {asleep*vdd} 20n {asleep*vdd} 20.02n 0)
 vsigp srcp cm dc 0 ac 0.5 sin(0 {amp/2} 1g)
 vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 1g)
+
+* the offset loop's hold nodes float in power-down, so the run starts them at the
+* awake loop's common mode with zero correction
+.ic v(xdut.xoffset.holdp)={hold} v(xdut.xoffset.holdn)={hold}
 
 .control
 set num_threads=1
@@ -16,6 +20,9 @@ foreach code 31 16 0
   alterparam code=$code
   alterparam asleep=0
   reset
+  op
+  let hold = (v(xdut.xoffset.holdp)+v(xdut.xoffset.holdn))/2
+  alterparam hold=$&hold
   ac lin 3 0.99g 1.01g
   let emf_gain = mag(v(outp)-v(outn))
   let amp = 0.2/emf_gain[1]
