@@ -2,13 +2,21 @@ faiga model bench, bias mirror, dac, input buffer and core wired in the bench
 .include ../../circuits/faiga.spice
 .include ../ports.spice
 .include ../code.spice
-.param code=0 isweep=0 asleep=0 amp=0 step=0
+.param code=0 isweep=0 asleep=0 amp=0 step=0 hold=2.5
 
 xbuf vcc 0 inp inn bufp bufn vbn faiga_input_buffer
 xcore vcc 0 bufp bufn outp outn vcas vctrl vcas2 vbn injp injn faiga_core
 xbias vcc 0 iref pd vbn vcas2 iref_dac faiga_bias
 xdac vcc 0 gain4 gain3 gain2 gain1 gain0 pd iref_dac vbn vcas vctrl faiga_dac
+xoffset vcc 0 outp outn ocen pd vbn injp injn faiga_offset
 xwires 0 inp inn bufp bufn outp outn vbn vcas vctrl vcas2 faiga_wires
+XCWinjp injp 0 cparasitic c=5f
+XCWinjn injn 0 cparasitic c=5f
+vocen ocen 0 {vdd}
+
+* the offset loop's hold nodes float in power-down, so the wake-up starts them at the
+* awake loop's common mode with zero correction
+.ic v(xoffset.holdp)={hold} v(xoffset.holdn)={hold}
 
 * control difference moved by a sink on the ladder's vctrl leg
 * its current returns to the ladder top, as a unit steered away from vctrl does, to hold the top's level
@@ -77,6 +85,10 @@ end
 * wake-up at code 0 with a 1 GHz tone
 alterparam step=0
 alterparam isweep=0
+reset
+op
+let hold = (v(xoffset.holdp)+v(xoffset.holdn))/2
+alterparam hold=$&hold
 alterparam asleep=1
 alterparam amp=0.4
 reset
