@@ -1,7 +1,7 @@
 .subckt faiga_offset vcc gnd outp outn ocen pd vbn injp injn
 
 * pd and ocen buffers
-XMpd1n pdb pd gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMpd1n pdb pd gnd gnd sg13_hv_nmos w=1u l=0.45u ; gate loads only, near minimum
 XMpd1p pdb pd vcc vcc sg13_hv_pmos w=2u l=0.4u
 XMpd2n pdi pdb gnd gnd sg13_hv_nmos w=1u l=0.45u
 XMpd2p pdi pdb vcc vcc sg13_hv_pmos w=2u l=0.4u
@@ -12,21 +12,21 @@ XMoc2p oce ocb vcc vcc sg13_hv_pmos w=2u l=0.4u
 
 * sense legs
 XRsp1 outp sensep1 gnd rppd w=0.5u l=20u ; 10 kohm segment at the output, about 1 fF there
-XRsp2 sensep1 sensep gnd rppd w=0.5u l=56u ; 40 kohm in all
+XRsp2 sensep1 sensep gnd rppd w=0.5u l=56u ; 40 kohm in all, with the input pair's gate a pole above 110 MHz
 XRsn1 outn sensen1 gnd rppd w=0.5u l=20u
 XRsn2 sensen1 sensen gnd rppd w=0.5u l=56u
-XMshp sensep vbn gnd gnd sg13_hv_nmos w=7u l=16u ; 4.3 uA, under 0.1% of the load at every corner, 0.17 V down for the input pair headroom
+XMshp sensep vbn gnd gnd sg13_hv_nmos w=7u l=16u ; 3 to 6 uA, at most 0.1% of the load, drops 0.17 V for the input pair's headroom
 XMshn sensen vbn gnd gnd sg13_hv_nmos w=7u l=16u
 
 * integrator input pair
 XMip drn sensep istail gnd sg13_hv_nmos w=8u l=2u ; weak inversion, 16 um2 for 2.5 mV offset sigma
 XMin drp sensen istail gnd sg13_hv_nmos w=8u l=2u
-XMit istail vbn gnd gnd sg13_hv_nmos w=0.5u l=12u ; 0.4 uA sets the crossover with the hold capacitors
+XMit istail vbn gnd gnd sg13_hv_nmos w=0.5u l=12u ; 0.35 uA, which sets a crossover of 11 to 23 kHz with the hold capacitors
 
 * hold switches
 * The pair's gates sit at vcc in power-down and would join the hold nodes through the
 * floating tail, so the pair is cut off from them.
-XMsp drn pdi holdn vcc sg13_hv_pmos w=1u l=0.4u
+XMsp drn pdi holdn vcc sg13_hv_pmos w=1u l=0.4u ; series with a current source, so its resistance does not matter
 XMsn drp pdi holdp vcc sg13_hv_pmos w=1u l=0.4u
 
 * loads
@@ -34,12 +34,12 @@ XMlp holdn vbp vcc vcc sg13_hv_pmos w=2u l=20u ; long for matching and output re
 XMln holdp vbp vcc vcc sg13_hv_pmos w=2u l=20u
 
 * common-mode feedback
-XMcmp vcc holdp cmtail gnd sg13_hv_nmos w=0.3u l=30u
+XMcmp vcc holdp cmtail gnd sg13_hv_nmos w=0.3u l=30u ; strong inversion keeps the sensed level the mean of both sides
 XMcmn vcc holdn cmtail gnd sg13_hv_nmos w=0.3u l=30u
 XMcmr vbp vref cmtail gnd sg13_hv_nmos w=0.6u l=30u ; twice each sense device
-XMcmd vbp vbp vcc vcc sg13_hv_pmos w=2u l=20u ; carries half the feedback tail, as each load
-XMct cmtail vbn gnd gnd sg13_hv_nmos w=0.5u l=12u
-XMpup vbp pdb vcc vcc sg13_hv_pmos w=1u l=0.4u
+XMcmd vbp vbp vcc vcc sg13_hv_pmos w=2u l=20u ; half the feedback tail, mirrored 1:1 into each load
+XMcmt cmtail vbn gnd gnd sg13_hv_nmos w=0.5u l=12u ; as the input tail
+XMpup vbp pdb vcc vcc sg13_hv_pmos w=1u l=0.4u ; loads off in power-down
 
 * hold level
 XRref vcc vref gnd rppd w=0.5u l=50u ; 26 kohm
@@ -54,14 +54,14 @@ XChn1 holdn gnd cap_cmim w=80u l=80u
 XChn2 holdn gnd cap_cmim w=80u l=80u
 XChn3 holdn gnd cap_cmim w=80u l=80u
 XChn4 holdn gnd cap_cmim w=80u l=80u
-XMeq holdp oce holdn vcc sg13_hv_pmos w=1u l=0.4u ; zero correction while ocen is low
+XMeq holdp oce holdn vcc sg13_hv_pmos w=1u l=0.4u ; holds the two sides equal while ocen is low
 
 * correction pair
-XMcp injp holdp cortail gnd sg13_hv_nmos w=20u l=0.5u ng=2
+XMcp injp holdp cortail gnd sg13_hv_nmos w=20u l=0.5u ng=2 ; small drain capacitance behind the core's 1 kohm
 XMcn injn holdn cortail gnd sg13_hv_nmos w=20u l=0.5u ng=2
-XMct2 cortail vbc gnd gnd sg13_hv_nmos w=64u l=0.5u ng=8 ; 1.3 mA for a range of 1 mA
-XMon vbc oce vbn gnd sg13_hv_nmos w=1u l=0.45u
-XMoff vbc ocb gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMtail cortail vbc gnd gnd sg13_hv_nmos w=64u l=0.5u ng=8 ; 1.2 to 1.5 mA, a range of 360 mV at the output at every corner
+XMon vbc oce vbn gnd sg13_hv_nmos w=1u l=0.45u ; passes vbn while ocen is high
+XMoff vbc ocb gnd gnd sg13_hv_nmos w=1u l=0.45u ; grounds the tail gate, so the pair carries no current
 
 * wire loads
 XCWsensep1 sensep1 gnd cparasitic c=10f ; route from the output, behind the first segment
@@ -74,5 +74,13 @@ XCWvbp vbp gnd cparasitic c=5f
 XCWvref vref gnd cparasitic c=5f
 XCWcortail cortail gnd cparasitic c=10f
 XCWvbc vbc gnd cparasitic c=5f
+XCWistail istail gnd cparasitic c=2f
+XCWdrn drn gnd cparasitic c=2f
+XCWdrp drp gnd cparasitic c=2f
+XCWcmtail cmtail gnd cparasitic c=2f
+XCWpdb pdb gnd cparasitic c=5f
+XCWpdi pdi gnd cparasitic c=5f
+XCWocb ocb gnd cparasitic c=5f
+XCWoce oce gnd cparasitic c=5f
 
 .ends faiga_offset
