@@ -11,20 +11,12 @@ vsign srcn cm dc 0 ac -0.5
 set num_threads=1
 save inp inn outp outn
 
-* gain at every code, the pins altered rather than reparsed
-let supply = @vcc[dc]
+* gain at every code, each from its own operating point
+* Altering the pins in place left the closed offset loop without an operating point
+* at fast_cold, so every code is reparsed.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let index = $code
-  let pin = floor(index/16)*supply
-  alter vg4 dc = $&pin
-  let pin = (floor(index/8) % 2)*supply
-  alter vg3 dc = $&pin
-  let pin = (floor(index/4) % 2)*supply
-  alter vg2 dc = $&pin
-  let pin = (floor(index/2) % 2)*supply
-  alter vg1 dc = $&pin
-  let pin = (index % 2)*supply
-  alter vg0 dc = $&pin
+  alterparam code=$code
+  reset
   ac lin 1 1g 1g
   let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
   echo "code $code gain $&gain"

@@ -107,19 +107,23 @@ The control DAC makes both cascode control voltages from one ladder top, so that
 
 ## Benches and measurements
 
-Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, and iref from its own supply. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function, THD, gain range of the PAM-4 transient, wake-up time and overshoot, gain settling after a code change, differential return loss, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
+Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, iref from its own supply, and ocen high, so the offset loop is closed in every bench but the untrimmed offset bench and the ac bench's loop-off runs. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function, THD, gain range of the PAM-4 transient, wake-up time and overshoot, the high-pass corner from a decay, the loop gain's crossover and phase margin, gain settling after a code change, differential return loss, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | function | transient, 25 GBd PAM-4, code 31 then 0 through the pins | range_db |
-| ac | AC from 10 MHz and a small-signal step response at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 3 GHz, AC above), overlap of the two over 2 to 3 GHz |
+| ac | AC from 10 MHz with the offset loop on and off, and a small-signal step response with the loop off, at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 6 GHz, AC above, the loop's own group delay from the two AC runs), overlap of the two over 5 to 6 GHz |
 | noise | .noise at code 31, source resistors noiseless, output and source-referred spectra written to noise.txt | vn_in_nv (source EMF), vn_pin_nv |
 | thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
 | wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest, and overshoot_db, the largest amplitude over final |
 | supply | transient on, then power-down | p_on_mw, i_pd_ua |
 | stress | transient through power-up, 0.64 Vppd input at codes 31 and 0, power-down and wake-up | vce_max_v |
 | sp | 4-port .sp at all 32 codes | mu_min |
-| offset | operating point at code 31, one mismatch sample a run | vos_mv |
+| offset | operating point at code 31 with the offset loop off, one mismatch sample a run | vos_mv |
+| offset_loop | operating points at codes 31, 16, 0 with the loop off and on, one mismatch sample a run | open_CODE, closed_CODE |
+| highpass | transient, 4 us after a dc input step at codes 31, 16, 0, loop on, no signal | corner_khz from the decay's time constant |
+| loopgain | AC of the blocks wired as at the top level, loop broken at the correction currents, codes 31 and 0 | pm_deg, crossover_*_khz |
+| release | transient from power-down with the integrator at zero correction, 25 mV dc input offset at code 31 | error_mv, 50 us after release, against the settled loop |
 | match | AC at code 0, one mismatch sample a run | gain_bottom_db |
 | model (command, `measure/model_bench.py`) | block runs of bias mirror, DAC, input buffer and core wired in the bench, the macro's AC and .noise at every code, the model in Icarus | gain_error_db, the model's and the macro's output noise at codes 0 and 31, wake_ns, overshoot_db |
 | codestep (run_block.sh, schematic) | transient at 1 GHz, every gain pin switched with 50 ps edges at 10 ns, 31 to 0 and then 0 to 31 | per direction: gain error 2 ns after the change, time to stay within 0.5 dB of the final gain |
