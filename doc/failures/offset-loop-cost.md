@@ -13,7 +13,7 @@ The offset loop reaches every part of the offset at every code by a differential
 
 Cause: the injection branch loads midp with about 1 kohm at 20 GHz, since the correction pair's drain and its wire sit behind the resistor, whose impedance falls below the resistor's at a few GHz. That costs about 5% of the gain at the top of the band, and it also lowers the 10 GHz gain by which the output noise is referred to the input. The Q8 units' extra collector junctions on midp cost the rest of the bandwidth (the note on the unit compensation copies). The correction pair's common-mode current, half its 1.3 mA tail on each side, lowers midp and midn by about 32 mV, which raises the output followers' Vce by as much.
 
-Runs of the core bench of the core configuration at slow_hot on the schematic (`signoff sim signoff/faiga_core.toml core --corner slow_hot --schematic`, 2026-12-21), with the loop's first cut and the Q8 units at three Nx = 3:
+Runs of the core bench of the core configuration at slow_hot on the schematic (`signoff sim signoff/faiga_core.toml core --corner slow_hot --schematic`, 2026-12-21), with the Q8 units at three Nx = 3, each one change from the first cut:
 
 | Attempt | bw_top (GHz) | Gain at 1 GHz (dB) | Kept |
 |---|---|---|---|
