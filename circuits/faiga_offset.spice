@@ -12,16 +12,16 @@ XMoc2p oce ocb vcc vcc sg13_hv_pmos w=2u l=0.4u
 
 * sense legs
 XRsp1 outp sensep1 gnd rppd w=0.5u l=20u ; 10 kohm segment at the output, about 1 fF there
-XRsp2 sensep1 sensep gnd rppd w=0.5u l=56u ; 40 kohm in all, with the input pair's gate a pole above 110 MHz
+XRsp2 sensep1 sensep gnd rppd w=0.5u l=72u ; 48 kohm in all, 0.1% of the load's signal current, a pole above 100 MHz with the input pair's gate
 XRsn1 outn sensen1 gnd rppd w=0.5u l=20u
-XRsn2 sensen1 sensen gnd rppd w=0.5u l=56u
-XMshp sensep vbn gnd gnd sg13_hv_nmos w=7u l=16u ; 3 to 6 uA, at most 0.1% of the load, drops 0.17 V for the input pair's headroom
+XRsn2 sensen1 sensen gnd rppd w=0.5u l=72u
+XMshp sensep vbn gnd gnd sg13_hv_nmos w=7u l=16u ; 4 to 5 uA, under 0.1% of the load current, drops 0.2 V for the input pair's headroom
 XMshn sensen vbn gnd gnd sg13_hv_nmos w=7u l=16u
 
 * integrator input pair
-XMip drn sensep istail gnd sg13_hv_nmos w=8u l=2u ; weak inversion, 16 um2 for 2.5 mV offset sigma
-XMin drp sensen istail gnd sg13_hv_nmos w=8u l=2u
-XMit istail vbn gnd gnd sg13_hv_nmos w=0.5u l=12u ; 0.35 uA, which sets a crossover of 11 to 23 kHz with the hold capacitors
+XMip drn sensep istail gnd sg13_hv_nmos w=6u l=2u ; weak inversion, 12 um2 for 2.9 mV offset sigma
+XMin drp sensen istail gnd sg13_hv_nmos w=6u l=2u
+XMit istail vbn gnd gnd sg13_hv_nmos w=0.5u l=12u ; 0.35 uA, which sets a crossover of 10 to 22 kHz with the hold capacitors
 
 * hold switches
 * The pair's gates sit at vcc in power-down and would join the hold nodes through the
@@ -46,6 +46,9 @@ XRref vcc vref gnd rppd w=0.5u l=50u ; 26 kohm
 XMref vref vbn gnd gnd sg13_hv_nmos w=1u l=0.5u ; 29 uA puts the hold nodes 0.75 V below vcc
 
 * hold capacitors
+* Every device on the hold nodes is off in power-down, so they float and keep the last
+* correction. A deck that starts in power-down must set them with .ic, because the
+* operating point has no solution for them there.
 XChp1 holdp gnd cap_cmim w=80u l=80u ; 38 pF a side in four, interleaved with the other side
 XChp2 holdp gnd cap_cmim w=80u l=80u
 XChp3 holdp gnd cap_cmim w=80u l=80u
@@ -59,7 +62,7 @@ XMeq holdp oce holdn vcc sg13_hv_pmos w=1u l=0.4u ; holds the two sides equal wh
 * correction pair
 XMcp injp holdp cortail gnd sg13_hv_nmos w=20u l=0.5u ng=2 ; small drain capacitance behind the core's 1 kohm
 XMcn injn holdn cortail gnd sg13_hv_nmos w=20u l=0.5u ng=2
-XMtail cortail vbc gnd gnd sg13_hv_nmos w=64u l=0.5u ng=8 ; 1.2 to 1.5 mA, a range of 360 mV at the output at every corner
+XMtail cortail vbc gnd gnd sg13_hv_nmos w=64u l=0.5u ng=8 ; 1.2 to 1.5 mA, which cancels at least 430 mV at the output at every corner
 XMon vbc oce vbn gnd sg13_hv_nmos w=1u l=0.45u ; passes vbn while ocen is high
 XMoff vbc ocb gnd gnd sg13_hv_nmos w=1u l=0.45u ; grounds the tail gate, so the pair carries no current
 
