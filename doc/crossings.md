@@ -68,7 +68,7 @@ The gain-cell and output-stage benches drive the core from ideal rails (vcas at 
 | fast_rwcs_hot | macro | ac | gain 23.87 dB at code 31 and -2.57 dB at code 0, least bandwidth 42.5 GHz, group-delay variation at most 5.00 ps, overlap 0.081 ps | met |
 | fast_rwcs_hot | macro | thd | -49.4, -49.4 and -43.2 dBc at codes 31, 16 and 0 | met |
 
-The control difference printed by the bias_dac bench is that of the DAC alone. In the macro the steering devices' base current lowers it by about 3 mV at code 0. The overlap figure is the project row gd_overlap (at most 0.1 ps), which stands in the pending list.
+The control difference printed by the bias_dac bench is that of the DAC alone. In the macro the steering devices' base current lowers it by about 3 mV at code 0. The overlap figure is the project row gd_overlap (at most 0.1 ps), measured then over 2 to 3 GHz.
 
 ## Findings
 
@@ -89,3 +89,16 @@ The bottom-code THD, which failed at fast_rwcs_hot with 75 ohm steering collecto
 The output-stage bench's fully switched case puts 1.63 V on the output followers at slow_cold_vmax and fast_rwcs_cold, under the 1.4 Vppd overdrive above. The macro's stress bench (`benches/stress.sp`, the specification's largest input, schematic, rerun through `scripts/run_block.sh` at the same revision) gives 1.542 V at slow_cold_vmax and 1.573 V at fast_rwcs_cold, both on the output followers, so vce_max holds at the crossings for every input that the macro can pass.
 
 The gain cell's output common mode reaches -27.5 mV at slow_cold_vmax and +28.1 mV at fast_rwcs_hot, inside ±30 mV with little room. Every other block figure has clear margin, and the DAC's hold let go of the tail rail at every crossing.
+
+## With the offset loop
+
+The offset loop and the unit compensation copies were checked at the three crossings that were closest to a limit. The ac figures come from copies of the ac deck of `make signoff` on 2026-12-21 (extracted core, offset loop and the other blocks on the schematic, splice at 6 GHz) with only the corner lines changed. The stress figures come from `scripts/run_block.sh benches/stress.sp CROSSING` on the schematic of the same revision, with the HBT terminals read from the run's netlist and `benches/rig.spice`. The other crossings were not rerun.
+
+| Crossing | Row | Before the loop | With the loop | Limit | Status |
+|---|---|---|---|---|---|
+| fast_rwcs_cold | gd_top, gd_mid, gd_bottom | 5.04, 5.73, 6.08 ps | 3.94, 4.70, 6.48 ps | at most 6 ps | gd_bottom missed, pending (crossing_gd_bottom) |
+| slow_rbcs_hot | bw_top, bw_mid, bw_bottom | 20.04, 20.57, 22.51 GHz | 19.10, 19.70, 22.95 GHz | at least 20 GHz | bw_top and bw_mid missed, pending (crossing_bw) |
+| fast_rwcs_cold | vce_max | 1.573 V | 1.610 V | at most 1.6 V | missed on the output followers, pending (crossing_vce) |
+| slow_cold_vmax | vce_max | 1.542 V | 1.574 V | at most 1.6 V | met |
+
+The overlap at fast_rwcs_cold is 0.031 ps and at slow_rbcs_hot 0.020 ps with the moved splice. The loop's common-mode current lowers the gain cell's outputs by about 32 mV, which adds as much to the output followers' Vce, and its injection branch loads the gain cell's outputs at high frequency (the note on the offset loop's cost).
