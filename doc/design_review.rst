@@ -135,7 +135,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - R-6
      - The extraction pools the emitters of parallel npn13G2 with identical terminals and splits them by the schematic's Nx, so the two Nx = 5 cascodes of a side are simulated as one Nx = 10 device. The kit draws area sigma per instance, so a mismatch row on the extracted core sees one draw where two are drawn.
      - risks a row
-     - Each matched group's instance count in the extracted netlist is compared with the drawing in the layout notes. The compensation copies are Nx = 1 units, whose pools of 4 and 9 emitters are no Nx that the schematic uses, so they stay as drawn. The cascodes stay merged, so the mismatch rows on the extracted core under-count their spread, and the schematic's run of the same rows stands in (layout notes).
+     - Each matched group's instance count in the extracted netlist is compared with the drawing in the layout notes. The compensation copies are built of units (four Nx = 1 and three Nx = 3 a side), whose pools of 4 and 9 emitters are no Nx that the schematic uses, so they stay as drawn. The cascodes stay merged, so the mismatch rows on the extracted core under-count their spread, and the schematic's run of the same rows stands in (layout notes).
      - rows gain_bottom_mismatch, offset, offset_loop_*; schematic runs in the layout notes
    * - DR-16
      - The untrimmed offset, σ = 81, 183 and 86 mV at codes 31, 16 and 0, comes a third from the compensation copies and the steering devices, which the first correction points (output tails, degeneration) could not reach at every code.

@@ -1,19 +1,21 @@
 # FAIGA datasheet
 
-FAIGA is a differential variable-gain amplifier hard macro on IHP SG13G2 for the receive path of a 50 Gbit/s PAM-4 optical link. It is placed between the transimpedance amplifier and the slicer and sets the signal level over a 5-bit gain code, with at least 15 dB of gain range, 20 GHz of bandwidth and flat group delay at every code. The gain is set by current steering in the cascode of a degenerated HBT pair: beside each cascode device a parallel HBT, its base on a control voltage from a binary DAC, takes part of the signal current to vcc. The signal path is npn13G2 throughout, and the sinks, switches, DAC and pin buffers are sg13_hv MOS. The macro has a power-down pin with a defined wake-up.
+FAIGA is a differential variable-gain amplifier hard macro on IHP SG13G2 for the receive path of a 50 Gbit/s PAM-4 optical link. It is placed between the transimpedance amplifier and the slicer and sets the signal level over a 5-bit gain code, with at least 15 dB of gain range, 20 GHz of bandwidth and flat group delay at every code. The gain is set by current steering in the cascode of a degenerated HBT pair: beside each cascode device a parallel HBT, its base on a control voltage from a binary DAC, takes part of the signal current to vcc. The signal path is npn13G2 throughout, and the sinks, switches, DAC and pin buffers are sg13_hv MOS. The macro has a power-down pin with a defined wake-up, and an offset-cancellation loop, enabled by the pin ocen, that senses the outputs and returns a correction current into the gain cell's outputs after the steering.
 
 ```
- inp/inn ──► input buffer ──► gain cell ─────────────► output stage ──► outp/outn
- 50 Ω/side    2 × 50 Ω rppd    degenerated pair          followers into    1 kΩ back-termination
- vcc-0.3 V    followers        cascode + steering        cascoded CML      load 50 Ω + 40 fF per side
-                               + CM compensation
-                                   ▲ vcas ▲ vctrl              ▲ vcas2
- gain[4:0] ─► control DAC ─────────┴──────┘                    │
-              PTAT unit, binary units steered to vctrl         │
- iref, pd ──► bias mirror ── vbn to every sink, iref_dac, ─────┘
+ inp/inn ──► input buffer ──► gain cell ────── midp/midn ──► output stage ─────┬──► outp/outn
+ 50 Ω/side    2 × 50 Ω rppd    degenerated pair      ▲        followers into    │   1 kΩ back-termination
+ vcc-0.3 V    followers        cascode + steering    │ 1 kΩ   cascoded CML      │   load 50 Ω + 40 fF per side
+                               + CM compensation     │        ▲ vcas2           │
+                                   ▲ vcas ▲ vctrl    │ injp/injn                │ sense legs
+                                   │      │     offset loop: integrator, ◄──────┘
+                                   │      │     correction pair ◄── ocen
+ gain[4:0] ─► control DAC ─────────┴──────┘               │
+              PTAT unit, binary units steered to vctrl    │
+ iref, pd ──► bias mirror ── vbn to every sink, iref_dac, vcas2
 ```
 
-The gain cell and the output stage form the drawn core, faiga_core (222 × 202.5 µm). The input buffer, bias mirror and DAC are placed as schematic blocks with estimated wire loads. Every figure below names its source: the extracted core (C-only extraction of the drawn core, the other blocks on the schematic), the schematic, or the model.
+The gain cell and the output stage form the drawn core, faiga_core (222 × 202.5 µm). The input buffer, bias mirror, DAC and offset loop are placed as schematic blocks with estimated wire loads. Every figure below names its source: the extracted core (C-only extraction of the drawn core, the other blocks on the schematic), the schematic, or the model.
 
 ## Pins
 
@@ -24,6 +26,7 @@ The gain cell and the output stage form the drawn core, faiga_core (222 × 202.5
 | outp, outn | output | common mode vcc − 0.33 V with the load below | open collectors with 1 kΩ back-termination to vcc |
 | gain4 … gain0 | input | 0 / vcc CMOS | gain code, 31 the highest gain and 0 the lowest |
 | pd | input | 0 / vcc CMOS | high powers the macro down |
+| ocen | input | 0 / vcc CMOS | high closes the offset loop; low holds the correction at zero |
 | iref | input | 100 µA into the pin | reference current, shunted to gnd inside in power-down |
 
 ## Operating conditions
@@ -35,7 +38,7 @@ The gain cell and the output stage form the drawn core, faiga_core (222 × 202.5
 | input source | 50 Ω per side, common mode vcc − 0.3 V held by the driving stage, in power-down too |
 | reference current | 100 µA into iref from a source tied to vcc |
 | load | 50 Ω rppd to vcc and 40 fF cap_cmim on each output (the next stage) |
-| gain code and pd | static CMOS levels, every gain pin switched together for a code change |
+| gain code, pd and ocen | static CMOS levels, every gain pin switched together for a code change; ocen high in operation |
 
 Every figure below holds at the five sign-off corners, which take process, resistors, capacitors and HBTs together to their slow or fast ends at both ends of supply and temperature (tt at 3.3 V and 27 °C, slow at 2.97 V, fast at 3.63 V, each at −20 and 85 °C). Crossings of these corners are listed on the crossings page.
 
