@@ -36,7 +36,7 @@ The extraction pools the emitters of parallel npn13G2 with identical terminals a
 | compensation, XQ8 | 3 × Nx = 3 | 3 × Nx = 3 |
 | output pair, XQp and XQn | 4 × Nx = 10 | 4 × Nx = 10 |
 
-Only the cascodes are merged, because their 10 emitters make an Nx that the schematic uses elsewhere. A mismatch row on the extracted netlist therefore sees one area draw for each cascode pair, which under-counts the spread that the cascodes add, and the schematic's run of the same row stands in for it. For gain_bottom_mismatch, `signoff sim signoff/faiga.toml match --corner tt --schematic --samples 30` (2026-12-21, before the offset loop, which does not act at 1 GHz) gives a worst sample of −0.94 dB (σ 0.79 dB), met. The offset rows with the loop closed are set by the loop's own input pair, so the merge does not bear on them.
+Only the cascodes are merged, because their 10 emitters make an Nx that the schematic uses elsewhere. A mismatch row on the extracted netlist therefore sees one area draw for each cascode pair, which under-counts the spread that the cascodes add, and the schematic's run of the same row stands in for it. For gain_bottom_mismatch, `signoff sim signoff/faiga.toml match --corner tt --schematic --samples 30` (2026-12-21, before the offset loop, which does not act at 1 GHz) gives a worst sample of −0.94 dB (σ 0.79 dB), met. The offset rows with the loop closed see the open offset only through the loop's finite gain (under 3.3 mV left of a 360 mV open offset in the loop's block bench at tt, schematic), so the merge bears on them little.
 
 Power: vcc runs on TopMetal2 (a rail on the axis and bars over the loads and the terminations); every sink's sources reach a TopMetal1 bus, and the buses end on TopMetal2 gnd rails at both edges. vbn runs on Metal4 rails beside them. Tap strips under every sink row tie the substrate.
 
