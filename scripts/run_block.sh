@@ -37,7 +37,7 @@ for f in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $f"
   echo ".lib $models/cornerHBT.lib hbt_$hbt"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  echo ".option method=gear reltol=1e-4"
+  echo ".option method=gear reltol=1e-4 itl1=500"
   sed -e '1d' \
       -e "s#^\.include \(circuits\|benches\)/#.include $root/\1/#" \
       -e "s|^\.include \.\./circuits/|.include $root/circuits/|" \
