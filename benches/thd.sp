@@ -21,15 +21,15 @@ foreach code 31 16 0
   set amplitude = $&first1
   alterparam amp=$amplitude
   reset
-  tran 4p 6n 0 4p
+  tran 4p 4n 0 4p
   let vo = v(outp)-v(outn)
-  meas tran vhigh max vo from=2n to=6n
-  meas tran vlow min vo from=2n to=6n
+  meas tran vhigh max vo from=2n to=4n
+  meas tran vlow min vo from=2n to=4n
   let next = $amplitude*0.4/(vhigh-vlow)
   set amplitude = $&next
   alterparam amp=$amplitude
   reset
-  tran 2p 6n 0 2p
+  tran 4p 6n 0 4p
   let vo = v(outp)-v(outn)
   if $code = 31
     wrdata thd_top.txt vo

@@ -3,7 +3,7 @@ faiga wake-up from power-down at the top, middle and bottom codes
 .include rig.spice
 .include code.spice
 .param code=31 amp=0.02 asleep=1 hold=2.5
-vpd pd 0 pwl(0 {asleep*vdd} 20n {asleep*vdd} 20.02n 0)
+vpd pd 0 pwl(0 {asleep*vdd} 5n {asleep*vdd} 5.02n 0)
 vsigp srcp cm dc 0 ac 0.5 sin(0 {amp/2} 1g)
 vsign srcn cm dc 0 ac -0.5 sin(0 {-amp/2} 1g)
 
@@ -29,7 +29,7 @@ foreach code 31 16 0
   alterparam amp=$&amp
   alterparam asleep=1
   reset
-  tran 40p 160n 0 40p
+  tran 40p 145n 0 40p
   let vo = v(outp)-v(outn)
   if $code = 31
     wrdata wakeup_top.txt vo

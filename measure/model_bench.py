@@ -46,26 +46,43 @@ def expand(path, defined):
     return lines
 
 
-def write_deck(name, folder, header, netlist):
+def write_deck(name, folder, header, netlist, tag=None, lists=None):
+    """The deck written out for one run; lists replaces the deck's 'set NAME = ( ... )' lines."""
     body = expand(DECKS / f"{name}.sp", subcircuits(netlist))
+    for variable, values in (lists or {}).items():
+        pattern = re.compile(rf"^set {variable} = \(.*\)$")
+        hits = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(hits) != 1:
+            raise ValueError(f"{name}.sp: expected one list {variable}, found {len(hits)}")
+        body[hits[0]] = f"set {variable} = ( {' '.join(str(value) for value in values)} )"
     text = [body[0], f".include {header}", f".include {netlist}", *body[1:], ".end"]
-    deck = Path(folder) / f"{name}.sp"
+    deck = Path(folder) / f"{tag or name}.sp"
     deck.write_text("\n".join(text) + "\n")
     return deck
 
 
-def simulate(deck):
-    """Runs one deck in its folder; any error line or a failed run raises."""
-    log, messages = deck.with_suffix(".log"), deck.with_suffix(".err")
-
-    # stderr goes to its own file, because its notes can land in the middle of an echoed line
-    with open(log, "w") as out, open(messages, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err)
-    text = log.read_text()
-    errors = [line for line in (text + messages.read_text()).splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"{deck.name} failed: {(errors or ['exit code %d' % done.returncode])[:3]}")
-    return text
+def simulate(*decks):
+    """Runs the decks side by side, each in one ngspice process; any error line or a failed run raises."""
+    runs = []
+    for deck in decks:
+        # stderr goes to its own file, because its notes can land in the middle of an echoed line
+        out, err = open(deck.with_suffix(".log"), "w"), open(deck.with_suffix(".err"), "w")
+        runs.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err),
+                     out, err))
+    texts, failures = [], []
+    for deck, run, out, err in runs:
+        code = run.wait()
+        out.close()
+        err.close()
+        text = deck.with_suffix(".log").read_text()
+        errors = [line for line in (text + deck.with_suffix(".err").read_text()).splitlines()
+                  if ERROR_LINE.search(line)]
+        if code != 0 or errors:
+            failures.append(f"{deck.name} failed: {(errors or ['exit code %d' % code])[:3]}")
+        texts.append(text)
+    if failures:
+        raise RuntimeError("; ".join(failures))
+    return "\n".join(texts)
 
 
 def echoed(text, key, field):
@@ -222,12 +239,18 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    blocks_text = simulate(write_deck("blocks", folder, header, netlist))
-    values, per_code, composed_db, difference = parameters(folder, blocks_text, vdd)
+    # the block and macro runs go side by side, each code list in two halves
+    low, high = list(CODES[:16]), list(CODES[16:])
+    blocks = [write_deck("codes", folder, header, netlist, "codes_low", {"codes": low}),
+              write_deck("codes", folder, header, netlist, "codes_high", {"codes": high}),
+              write_deck("sweep", folder, header, netlist), write_deck("steps", folder, header, netlist),
+              write_deck("wake", folder, header, netlist)]
+    macro = [write_deck("macro", folder, header, netlist, "macro_low", {"codes": low, "noise_codes": [0]}),
+             write_deck("macro", folder, header, netlist, "macro_high", {"codes": high, "noise_codes": [31]})]
+    text = simulate(*blocks, *macro)
+    values, per_code, composed_db, difference = parameters(folder, text, vdd)
     write_parameters(folder / "faiga.params", values, per_code, f"model bench at {corner}")
-
-    macro_text = simulate(write_deck("macro", folder, header, netlist))
-    macro_db = 20 * np.log10(complete(echoed(macro_text, "code", "gain"), 32, "macro gain"))
+    macro_db = 20 * np.log10(complete(echoed(text, "code", "gain"), 32, "macro gain"))
 
     executable = icarus.compile_model(folder / "model")
     params = folder / "faiga.params"

@@ -153,7 +153,7 @@ def wakeup_plot(folder, output):
         time, (signal,) = load_waves(folder / f"wakeup_{name}.txt", 1)
         axis.plot(time * 1e9, signal * 1e3, label=f"code {code}", linewidth=0.6)
     axis.set(xlabel="time (ns)", ylabel="v(outp, outn) (mV)")
-    axis.set_title(f"wake-up at pd falling at 20 ns\n{source(folder)}", fontsize="medium")
+    axis.set_title(f"wake-up at pd falling at 5 ns\n{source(folder)}", fontsize="medium")
     axis.legend()
     save(figure, axis, output, "wakeup")
 

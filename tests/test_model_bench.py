@@ -58,3 +58,14 @@ def test_includes_that_the_netlist_defines_are_left_out(tmp_path):
     lines = bench.expand(tmp_path / "deck.sp", {"cell"})
     assert ".subckt top a" in lines and ".subckt cell a b" not in lines and ".end" not in lines
     assert ".subckt cell a b" in bench.expand(tmp_path / "deck.sp", set())
+
+
+def test_a_deck_takes_its_code_list_and_refuses_a_missing_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "DECKS", tmp_path)
+    (tmp_path / "codes.sp").write_text("title\n.control\nset codes = ( 0 1 2 )\nforeach code $codes\nend\n.endc\n.end\n")
+    (tmp_path / "net.spice").write_text("")
+    deck = bench.write_deck("codes", tmp_path, "h.spice", tmp_path / "net.spice", "codes_high", {"codes": [16, 31]})
+    assert deck.name == "codes_high.sp"
+    assert "set codes = ( 16 31 )" in deck.read_text().splitlines()
+    with pytest.raises(ValueError):
+        bench.write_deck("codes", tmp_path, "h.spice", tmp_path / "net.spice", "other", {"noise_codes": [0]})

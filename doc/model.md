@@ -35,14 +35,14 @@ The parameter file holds one `name value` pair a line, with comment lines starti
 
 ## Parameters from block runs
 
-The model bench (`model` in `signoff/faiga.toml`, `measure/model_bench.py`) runs at each corner on the netlists that signoff gives it, the extracted core among them. It wires the bias mirror, DAC, input buffer and core in its own deck, `benches/model/blocks.sp`, with the top level's wire loads (the subcircuit faiga_wires) but without the top-level subcircuit, and runs the following.
+The model bench (`model` in `signoff/faiga.toml`, `measure/model_bench.py`) runs at each corner on the netlists that signoff gives it, the extracted core among them. It wires the bias mirror, DAC, input buffer, core and offset loop in its own circuit, `benches/model/blocks.spice`, with the top level's wire loads (the subcircuit faiga_wires) but without the top-level subcircuit, and runs the following, one deck a step (`codes.sp`, `sweep.sp`, `steps.sp`, `wake.sp`). The decks and the two halves of the macro deck below run side by side as separate ngspice processes, the code decks and the macro deck each split into codes 0 to 15 and 16 to 31, so that the bench's time is that of its longest deck.
 
 | Step | Analysis | Gives |
 |---|---|---|
 | every code | operating point, .noise at 9.9 to 10.1 GHz | vctrl − vcas at the core's pins, the output common mode, the output noise density at 10 GHz |
 | code 0 with a sink on vctrl swept over 27 points of 0.2 mA | DC sweep, then AC from 1 to 80 GHz at each point | control difference at the core's pins, gain of input buffer and core at 1 GHz, two-pole section and delay fitted from 1 to 40 GHz |
 | four of those points | transient, 2 mV step, 25 ns | thermal step and time constant (`measure/fit.py`) |
-| code 0 | transient, pd released at 2 ns, 1 GHz tone, 115 ns | wake_ns and overshoot_db (`measure/settle.py`), the power-down output level |
+| code 0 | transient, pd released at 2 ns, 1 GHz tone, 115 ns at steps of at most 40 ps | wake_ns and overshoot_db (`measure/settle.py`), the power-down output level |
 
 The sink's current is returned to the ladder top, as a unit steered away from vctrl is, so that vcas and the cascodes see the same level as at a code. The gain of each code is the product of the buffer's and the core's gains at its control difference, interpolated along the sweep (monotone cubic in dB), so the control difference includes the base current that the steering devices draw through the ladder. Poles and delay are interpolated the same way, and the thermal pair linearly between the four steps. gain.c is then set so that the model's magnitude at 1 GHz equals the composed gain. noise_nv.c is the output density of .noise at 10 GHz divided by the two-pole section's magnitude there, so the noise of every code is its own figure, including the noise that arises after the steering. Group delay below 1 GHz enters only through the thermal pair, which is taken from the transient, because ngspice's AC has the HBT self-heating term with the wrong sign.
 
