@@ -7,8 +7,11 @@ vpd pd 0 0
 vsigp srcp cm dc 0 ac 0.5
 vsign srcn cm dc 0 ac -0.5
 
+* plain newton gives up after 100 iterations here and gmin stepping takes over;
+* the 500 of the project's options are for the model bench's macro deck at fast_hot
 .control
 set num_threads=1
+option itl1=100
 op
 let dv_mv = (v(xdut.vctrl)-v(xdut.vcas))*1000
 echo "dv_mv = $&dv_mv"

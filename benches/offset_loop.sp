@@ -7,6 +7,8 @@ vpd pd 0 0
 vsigp srcp cm 0
 vsign srcn cm 0
 
+* plain newton gives up after 100 iterations here and gmin stepping takes over;
+* the 500 of the project's options are for the model bench's macro deck at fast_hot
 .control
 set num_threads=1
 foreach loop 0 1
@@ -14,6 +16,7 @@ foreach loop 0 1
     alterparam loop=$loop
     alterparam code=$code
     reset
+    option itl1=100
     op
     let vos = (v(outp)-v(outn))*1000
     if $loop = 0
