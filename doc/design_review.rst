@@ -160,6 +160,6 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-20
      - CI took 2387 s against the 30-minute aim. The model bench ran ten times, because its planted fault reran model_gain at every corner, and the loop adds three 30-sample rows and microsecond transients.
      - minor
-     - The gain-bits fault aims at model_gain_tt, a copy of the model row at tt alone. The thd, function, stress and wakeup benches run at the time steps their highest harmonic needs. The loop's transients run at coarse steps with no signal.
-     - CI time in the README
+     - The gain-bits fault aims at model_gain_tt, a copy of the model row at tt alone. The model bench runs its seven decks side by side, the decks with many operating points leave plain Newton after 100 iterations, the thd correction pass and the wake-up bench's sleep are shorter, and signoff runs eight jobs. The loop's transients run at coarse steps with no signal. The stress bench keeps its 180 ns, since the followers' peak comes 55 ns after release. CI took 1649 s.
+     - CI time and the five longest benches in the README
 
