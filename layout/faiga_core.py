@@ -1,171 +1,11 @@
-import os
 import sys
 
-import klayout.db as db
+from common import Hbt, Resistor, Sink, box, cuts, fill, hbt_row, join, label, place, region, stack, start, tap, write
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-# cut above each metal: name, size, pitch, enclosure in the metal below, enclosure in the metal above
-CUTS = {
-    "Metal1": ("Via1", 0.19, 0.48, 0.05, 0.05),
-    "Metal2": ("Via2", 0.19, 0.48, 0.05, 0.05),
-    "Metal3": ("Via3", 0.19, 0.48, 0.05, 0.05),
-    "Metal4": ("Via4", 0.19, 0.48, 0.05, 0.05),
-    "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.42),
-    "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
-}
 STEERING_RISER = 40.1
 UNIT = 6.7
 CE = 9.65
 GROUND_RAIL = 111.0
-LABEL_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
-               "TopMetal2": (134, 25)}
-
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("faiga_core")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(layer, x1, y1, x2, y2, size, pitch):
-    columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-    rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
-    if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
-        raise ValueError(f"no {layer} fits in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
-    left = round((x1 + x2 - (columns - 1) * pitch - size) / 2 / 0.005) * 0.005
-    bottom = round((y1 + y2 - (rows - 1) * pitch - size) / 2 / 0.005) * 0.005
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            box(layer, round(x, 3), round(y, 3), round(x + size, 3), round(y + size, 3))
-
-
-def stack(x1, y1, x2, y2, lower, upper):
-    """Metal on every level from lower to upper over the box, joined by cut arrays."""
-    x1, x2 = min(x1, x2), max(x1, x2)
-    y1, y2 = min(y1, y2), max(y1, y2)
-    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
-    for metal in levels:
-        box(metal, x1, y1, x2, y2)
-    for metal in levels[:-1]:
-        cut, size, pitch, below, above = CUTS[metal]
-        margin = max(below, above)
-        cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, pitch)
-
-
-def label(metal, text, x, y):
-    top.shapes(layout.layer(*LABEL_LAYER[metal])).insert(db.DText(text, db.DTrans(x, y)))
-
-
-def place(kind, name, x, y, **params):
-    """A kit PCell, its instance named after the schematic device it draws."""
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    instance.set_property("name", name)
-    return cell
-
-
-class Hbt:
-    """npn13G2 placed by its first emitter; c and b are Metal1 strips, e the Metal2 strip."""
-
-    def __init__(self, nx, x, y, name):
-        place("npn13G2", name, x, y, Nx=nx)
-        span = 1.85 * (nx - 1)
-        self.nx, self.x, self.y = nx, x, y
-        self.left, self.right = x - 3.35, x + span + 3.35
-        self.bottom, self.top = y - 3.33, y + 3.78
-        self.middle = x + span / 2
-        self.c = (x - 0.925, y + 1.02, x + span + 0.925, y + 1.46)
-        if nx == 1:
-            self.c = (x - 0.925, y + 1.01, x + 0.925, y + 1.25)
-        self.b = (x - 0.975, y - 1.26, x + span + 0.975, y - 1.02)
-        self.e = (x - 0.925, y - 0.785, x + span + 0.925, y + 0.77)
-
-
-def hbt_row(nx, x, y, names, gap=0.6):
-    width = 1.85 * (nx - 1) + 6.7
-    return [Hbt(nx, x + 3.35 + i * (width + gap), y, name) for i, name in enumerate(names)]
-
-
-class Resistor:
-    """rppd with its body from (x, y) to (x + w, y + l); bars are the Metal1 heads."""
-
-    def __init__(self, w, l, x, y, name):
-        place("rppd", name, x, y, w=f"{w}u", l=f"{l}u")
-        self.x, self.y, self.w, self.l = x, y, w, l
-        self.low = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
-        self.high = (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
-        self.bottom, self.top = y - 0.61, y + l + 0.61
-
-
-class Sink:
-    """sg13_hv_nmos sink of ng fingers with sources (even strips) strapped low and drains (odd strips)
-    strapped high on Metal2, and the gates joined by a contacted poly bar below the fingers."""
-
-    def __init__(self, finger, count, x, y, name, l=0.5):
-        place("nmosHV", name, x, y, w=f"{round(finger * count, 3)}u", l=f"{l}u", ng=count)
-        pitch = l + 0.38
-        right = x + pitch * count + 0.3
-        self.x1, self.x2, self.y1, self.y2 = x, right, y, y + finger
-        for strip in range(count + 1):
-            centre = x + 0.15 + pitch * strip
-            box("Metal1", centre - 0.15, y, centre + 0.15, y + finger)
-            low, high = (y + 0.3, y + finger / 2 - 0.3) if strip % 2 == 0 else (y + finger / 2 + 0.3, y + finger - 0.3)
-            cuts("Via1", centre - 0.095, low + 0.05, centre + 0.095, high - 0.05, 0.19, 0.48)
-        self.source = (x, y + 0.3, right, y + finger / 2 - 0.3)
-        self.drain = (x, y + finger / 2 + 0.3, right, y + finger - 0.3)
-        box("Metal2", *self.source)
-        box("Metal2", *self.drain)
-
-        # gate bar
-        gate_left, gate_right = x + 0.34, x + 0.34 + pitch * (count - 1) + l
-        box("GatPoly", gate_left, y - 0.68, gate_right, y - 0.18)
-        cuts("Cont", gate_left + 0.07, y - 0.61, gate_right - 0.07, y - 0.25, 0.16, 0.36)
-        box("Metal1", gate_left, y - 0.53, gate_right, y - 0.33)
-        box("ThickGateOx", x - 0.27, y - 1.0, right + 0.27, y + finger + 0.52)
-        box("Metal1", gate_left, y - 0.9, gate_left + 1.5, y - 0.33)
-        self.gate = (gate_left, y - 0.9, gate_left + 1.5, y - 0.33)
-
-    def to_ground(self, y1, y2, left=-GROUND_RAIL, right=GROUND_RAIL):
-        """Sources up to a topmetal1 gnd bus over the source half of the fingers, out to the rails."""
-        stack(self.x1 + 0.5, y1, self.x2 - 0.5, y2, "Metal2", "TopMetal1")
-        box("TopMetal1", left, min(y1, y2 - 1.7), right, y2)
-
-    def to_tap(self, tap_top, spacing=6.0):
-        """Sources down to the tap strip below on Metal2 straps over the gate bar."""
-        x = self.x1 + 2.5
-        while x + 1.5 < self.x2:
-            box("Metal2", x, tap_top - 0.9, x + 1.5, self.source[3])
-            stack(x, tap_top - 0.9, x + 1.5, tap_top, "Metal1", "Metal2")
-            x += spacing
-
-
-def tap(x1, y1, x2, y2):
-    """ptap1 strip tied to gnd; its Metal1 covers the box."""
-    place("ptap1", "tap", x1, y1, w=f"{round(x2 - x1, 3)}u", l=f"{round(y2 - y1, 3)}u")
-    box("Metal1", x1 + 0.23, y1 + 0.03, x2 - 0.23, y2 - 0.03)
-
-
-def join(devices, pin):
-    """Bridges one pin strip across the gaps of a row of devices."""
-    metal = "Metal2" if pin == "e" else "Metal1"
-    for first, second in zip(devices, devices[1:]):
-        a, b = getattr(first, pin), getattr(second, pin)
-        box(metal, a[2] - 0.1, a[1], b[0] + 0.1, a[3])
 
 
 def collector_up(device, top_y, half=2.0):
@@ -245,7 +85,7 @@ def gain_pair(y):
     for x, drop_x in ((-41.0, -24.0), (8.14, 24.0)):
         sink = Sink(10, 37, x, sink_y, "XMt")
         sink.to_tap(sink_y - 2.0)
-        sink.to_ground(sink.source[1], sink.source[3])
+        sink.to_ground(sink.source[1], sink.source[3], -GROUND_RAIL, GROUND_RAIL)
         box("Metal2", drop_x - 2, sink.drain[1], drop_x + 2, tail_low)
         stack(*sink.gate, "Metal1", "Metal4")
         gates.append(sink.gate)
@@ -293,10 +133,10 @@ def steering(side, y, top_y, emitter_track):
         pins.setdefault(f"mid{side}" if kind == "c" else f"st{side}", []).append((centre, top_y, half))
 
     # emitter plane, slotted over the collector columns to keep them off it
-    plane = db.Region(db.DBox(rows[0][0].left, y - 3.6, rows[0][-1].right, rows[1][0].top + 0.1).to_itype(layout.dbu))
+    plane = region(rows[0][0].left, y - 3.6, rows[0][-1].right, rows[1][0].top + 0.1)
     for x, _, half in pins[f"mid{side}"] + pins[f"st{side}"]:
-        plane -= db.Region(db.DBox(x - half - 1.0, rows[0][0].top, x + half + 1.0, rows[1][0].top + 0.1).to_itype(layout.dbu))
-    top.shapes(index["Metal5"]).insert(plane)
+        plane -= region(x - half - 1.0, rows[0][0].top, x + half + 1.0, rows[1][0].top + 0.1)
+    fill("Metal5", plane)
     riser = STEERING_RISER * (-1 if side == "p" else 1)
     box("Metal3", riser - 1, emitter_track, riser + 1, y - 2.6)
     stack(riser - 1, y - 3.6, riser + 1, y - 2.6, "Metal3", "Metal5")
@@ -327,7 +167,7 @@ def compensation(side, top_y, low_y, riser):
     pins = {}
 
     # emitters on one plane
-    plane = db.Region()
+    plane = region()
     for devices in (upper, lower):
         join(devices, "b")
         for left, right in zip(devices, devices[1:]):
@@ -336,12 +176,11 @@ def compensation(side, top_y, low_y, riser):
             for finger in range(device.nx):
                 x = device.x + 1.85 * finger
                 stack(x - 0.9, device.e[1], x + 0.9, device.y - 0.1, "Metal2", "Metal3")
-        strip = db.DBox(devices[0].e[0] + 0.025, devices[0].y - 2.2, devices[-1].e[2] - 0.025, devices[0].y - 0.1)
-        plane += db.Region(strip.to_itype(layout.dbu))
+        plane += region(devices[0].e[0] + 0.025, devices[0].y - 2.2, devices[-1].e[2] - 0.025, devices[0].y - 0.1)
     # the plane starts above the stn landings under the n-side Q7 row
-    plane += db.Region(db.DBox(lower[0].left, low_y - 2.2, lower[-1].right, top_y - 2.2).to_itype(layout.dbu))
-    plane -= db.Region(db.DBox(riser - 0.65, low_y - 2.2, riser + 0.65, low_y - 1.0).to_itype(layout.dbu))
-    top.shapes(index["Metal3"]).insert(plane)
+    plane += region(lower[0].left, low_y - 2.2, lower[-1].right, top_y - 2.2)
+    plane -= region(riser - 0.65, low_y - 2.2, riser + 0.65, low_y - 1.0)
+    fill("Metal3", plane)
     pins[f"comp{side}"] = [(centre, low_y - 2.2)]
 
     # q8 collectors on a line beside the loads
@@ -445,7 +284,7 @@ def cml_row(y, names, nets, segments, caps):
         for x, name in ((junction - 11.3, "XMt" + top_net[-1]), (junction + 3.08, "XMt" + bottom_net[-1])):
             sink = Sink(8.75, 9, x, sink_y, name)
             sink.to_tap(sink_y - 2.0)
-            sink.to_ground(sink_y + 0.3, sink_y + 1.8)
+            sink.to_ground(sink_y + 0.3, sink_y + 1.8, -GROUND_RAIL, GROUND_RAIL)
             stack(*sink.gate, "Metal1", "Metal4")
             gates.append(sink.gate)
 
@@ -699,7 +538,6 @@ def draw():
 
 
 if __name__ == "__main__":
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/faiga_core.gds"
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    start("faiga_core")
     draw()
-    layout.write(output)
+    write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/faiga_core.gds")
