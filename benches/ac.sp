@@ -20,10 +20,9 @@ vsign srcn edgen dc 0 ac -0.5
 bedgep edgep cm v = 0.5m*(1 + tanh((time - 0.51n)/20p))
 bedgen edgen cm v = -0.5m*(1 + tanh((time - 0.51n)/20p))
 
-* The step runs with the offset loop open, which equals the settled loop at zero offset
-* and keeps the loop's slow corner out of the 41 ns record. The loop's own group delay is
-* the closed AC's less the open AC's, in which AC's self-heating error cancels. Gain and
-* bandwidth come from the closed-loop AC.
+* AC and step both run with the offset loop on, as the macro runs. The loop's corner
+* droops the 41 ns record by less than 1%, and measure/step.py carries that droop on
+* after the record.
 .control
 set num_threads=1
 save inp inn outp outn
@@ -39,17 +38,10 @@ foreach code 31 16 0
   end
   alterparam code=$code
 
-  alterparam loop=1
   reset
   ac dec 100 10meg 100g
   let h = (v(outp)-v(outn))/(v(inp)-v(inn))
   wrdata ac_{$name}.txt h
-
-  alterparam loop=0
-  reset
-  ac dec 100 10meg 10g
-  let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-  wrdata ac_open_{$name}.txt h
 
   tran 10p 41n 0 10p
   let vin = v(inp)-v(inn)

@@ -4,8 +4,7 @@ faiga offset after release from power-down, offset loop starting from zero corre
 .include code.spice
 .param code=31 offset=25m asleep=1 loop=0 enable=100n hold=2.5
 
-* A 25 mV dc input offset gives about 300 mV at the output at code 31, the size of
-* the largest of the 30 mismatch samples. pd falls as ocen rises at 100 ns.
+* 25 mV dc at the source, code 31; pd falls as ocen rises at 100 ns
 vpd pd 0 pwl(0 {asleep*vdd} 100n {asleep*vdd} 100.02n 0)
 vsigp srcp cm {offset/2}
 vsign srcn cm {-offset/2}

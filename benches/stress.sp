@@ -1,8 +1,8 @@
 faiga collector-emitter stress through every state at the largest input
 .include ../circuits/faiga.spice
 .include rig.spice
-.param amp=0.64 asleep=1 hold=2.5
-* largest input, 0.64 Vppd at the pins, at every code
+.param amp=0.76 asleep=1 hold=2.5
+* largest input, 0.76 Vppd at the pins, at every code
 vsigp srcp cm dc 0 sin(0 {amp/2} 2g)
 vsign srcn cm dc 0 sin(0 {-amp/2} 2g)
 * asleep, awake at code 31, code 0, asleep again, awake

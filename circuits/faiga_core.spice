@@ -88,7 +88,7 @@ XRbsn midn basen gnd rppd w=24u l=0.65u ; 10 ohm peaks the follower into the pai
 * followers
 XQefp efcol basep efp gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
 XQefn efcol basen efn gnd npn13G2 Nx=10 ; 4.7 mA, low ohmic re drives the pair capacitance
-XRefc vcc efcol gnd rppd w=24u l=0.65u ; 10 ohm, takes 0.1 V off the follower vce at full input swing
+XRefc vcc efcol gnd rppd w=18u l=1.12u ; 20 ohm, takes 0.19 V off the follower vce at full input swing
 
 * follower sinks
 XRsfp efp sinkp gnd rppd w=6u l=3.2u ; 150 ohm hides the sink drain capacitance

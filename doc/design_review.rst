@@ -65,8 +65,8 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C-1
      - A strong input at code 31 before the gain is reduced fully switches the gain cell, and the output followers may exceed 1.6 V.
      - risks a row
-     - The stress bench applies the largest input, 0.64 Vppd at the pins, at codes 31 and 0 and through power-down and wake-up. The output followers share a 10 ohm collector resistor that takes 0.1 V off their Vce at full switching. They remain the worst devices, at 1.48 V at slow_cold.
-     - row vce_max at every corner
+     - The stress bench applies the largest input, 0.76 Vppd at the pins, at codes 31 and 0 and through power-down and wake-up. The output followers share a 20 ohm collector resistor that takes 0.19 V off their Vce, at both supply ends.
+     - rows vce_max and vce_supply_ends at every corner
    * - C-2
      - Separate vcas and vctrl ladders, each dropping about 0.4 V, turn a 1% current mismatch into 4 mV of control error, about 1.2 dB at code 0.
      - blocks
@@ -145,7 +145,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - DR-17
      - With the loop on, its high-pass corner droops the 41 ns step record, the step's settling check refuses it, and a truncated high-pass tail would spoil the group delay below the splice.
      - blocks
-     - The step response runs with ocen low, which equals the settled loop on the nominal bench. The loop's own group delay is the difference of two AC runs, ocen high and low, in which AC's thermal error cancels, and it is added to the spliced curve.
+     - The step response runs with ocen high, as the macro runs. The measurement fits the record's end with the loop's droop and one settling exponential and carries both on after the record.
      - rows gd_top, gd_mid, gd_bottom with the loop on
    * - DR-18
      - The gain law in even steps puts a V_BE difference into the control difference. At code 0 the gain moves 0.28 dB per mV, and one instance against one adds about 1 dB of sigma.

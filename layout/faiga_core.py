@@ -319,7 +319,8 @@ def followers(y):
         collector = -14.5 if side == "p" else 11.5
         box("Metal1", collector, device.c[1], collector + 3, y + 4.8)
         pins[f"ef{side}"] = device
-    Resistor(24, 0.65, -12, y + 4.93, "XRefc")
+    box("Metal1", -14.5, y + 4.5, 14.5, y + 4.8)
+    pins["supply"] = Resistor(18, 1.12, -9, y + 4.93, "XRefc").high
     return pins
 
 
@@ -523,7 +524,8 @@ def draw():
     for x in (-27, 0, 27):
         stack(x - 2, strap + 0.3, x + 2, strap + 2.3, "Metal2", "TopMetal2")
     box("TopMetal2", -29.5, strap + 0.3, 29.5, strap + 2.3)
-    stack(-2, followers_at + 5.71, 2, followers_at + 7.71, "Metal1", "TopMetal2")
+    head = found["supply"][1]
+    stack(-2, head, 2, head + 2, "Metal1", "TopMetal2")
     for x in (-14.525, 14.525):
         stack(x - 1, upper + 32.61, x + 1, upper + 34.61, "Metal2", "TopMetal2")
     box("TopMetal2", -15.525, upper + 32.61, 15.525, upper + 36.5)

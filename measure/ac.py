@@ -9,7 +9,7 @@ from measure.data import folder_parser, load_ac, load_waves, print_figures
 SPLICE = 6e9
 STEP_STOP = 8e9
 OVERLAP = (5e9, 6e9)
-LOOP_AT = 0.3e9
+LOW = 1e6
 
 
 def magnitude_db(response):
@@ -45,30 +45,18 @@ def group_delay_variation(frequency, response, start=0.3e9, stop=20e9):
     return spread(frequency, group_delay(frequency, response), start, stop)
 
 
-def step_delay(frequency, time, source, output, stop=STEP_STOP, trapezoidal=False):
+def step_delay(frequency, time, source, output, stop=STEP_STOP, trapezoidal=False, high_pass=False):
     """Group delay of a step response on the AC frequencies up to stop, nan above.
 
     A trapezoidal record made at one fixed step is read at its warped frequencies.
+    With high_pass the output may droop toward its start as the offset loop makes it.
     """
     delay = np.full(len(frequency), np.nan)
     low = frequency <= stop
     if np.count_nonzero(low) < 3:
         raise ValueError("too few frequencies for the step response")
     at = step.trapezoidal_frequency(time, source, frequency[low]) if trapezoidal else frequency[low]
-    delay[low] = group_delay(frequency[low], step.transfer(time, source, output, at))
-    return delay
-
-
-def loop_delay(frequency, response, frequency_open, response_open):
-    """Group delay that closing the offset loop adds, on the AC frequencies, nan above the open sweep.
-
-    The open sweep must repeat the closed one's first frequencies.
-    """
-    count = len(frequency_open)
-    if count < 3 or count > len(frequency) or not np.allclose(frequency[:count], frequency_open, rtol=1e-9):
-        raise ValueError("the open-loop sweep does not repeat the closed sweep's frequencies")
-    delay = np.full(len(frequency), np.nan)
-    delay[:count] = group_delay(frequency[:count], response[:count]) - group_delay(frequency_open, response_open)
+    delay[low] = group_delay(frequency[low], step.transfer(time, source, output, at, high_pass=high_pass))
     return delay
 
 
@@ -102,38 +90,27 @@ def spread(frequency, delay, start=0.3e9, stop=20e9):
     return float(delay[band].max() - delay[band].min())
 
 
-def at_frequency(frequency, value, at):
-    known = np.isfinite(value)
-    if not np.any(known) or not frequency[known][0] <= at <= frequency[known][-1]:
-        raise ValueError(f"{at:g} Hz lies outside the sweep")
-    return float(np.interp(np.log10(at), np.log10(frequency[known]), value[known]))
-
-
 def figures(folder, codes=("top", "mid", "bottom")):
     folder = Path(folder)
     result = {}
     overlaps = []
     for code in codes:
         frequency, response = load_ac(folder / f"ac_{code}.txt")
-        frequency_open, response_open = load_ac(folder / f"ac_open_{code}.txt")
         time, (source, output) = load_waves(folder / f"step_{code}.txt", 2)
 
-        # open-loop step and AC, spliced, plus the loop's own delay
-        loop = loop_delay(frequency, response, frequency_open, response_open)
-        delay_open = np.full(len(frequency), np.nan)
-        delay_open[: len(frequency_open)] = group_delay(frequency_open, response_open)
-        delay_step = step_delay(frequency, time, source, output, trapezoidal=True)
-        delay = splice(frequency, group_delay(frequency, response), delay_step + loop)
+        # step below the splice, AC above, the offset loop closed in both
+        delay_ac = group_delay(frequency, response)
+        delay_step = step_delay(frequency, time, source, output, trapezoidal=True, high_pass=True)
+        delay = splice(frequency, delay_ac, delay_step)
         np.savetxt(folder / f"group_delay_{code}.txt", np.column_stack([frequency, delay]), fmt="%.9e")
 
         gain = gain_db(frequency, response)
-        gain_dc = step.transfer(time, source, output, [0.0])[0]
+        gain_low = step.transfer(time, source, output, [LOW], high_pass=True)[0]
         result[f"gain_{code}_db"] = gain
         result[f"bw_{code}_ghz"] = bandwidth(frequency, response) / 1e9
         result[f"gd_var_{code}_ps"] = spread(frequency, delay) * 1e12
-        result[f"gd_overlap_{code}_ps"] = overlap(frequency, delay_open, delay_step) * 1e12
-        result[f"gd_loop_{code}_ps"] = at_frequency(frequency, loop, LOOP_AT) * 1e12
-        result[f"lf_step_{code}_db"] = magnitude_db(gain_dc) - gain
+        result[f"gd_overlap_{code}_ps"] = overlap(frequency, delay_ac, delay_step) * 1e12
+        result[f"lf_step_{code}_db"] = magnitude_db(gain_low) - gain
         overlaps.append(result[f"gd_overlap_{code}_ps"])
     result["gd_overlap_ps"] = max(overlaps)
     return result

@@ -122,6 +122,63 @@ def test_rounded_flat_end_is_settled():
     assert abs(step.transfer(time, source, output, [1e9])[0] - response([1], [0.1, 1], 1e9)) < 1e-3
 
 
+def pole_and_high_pass(corner, loop, thermal=None):
+    """A pole at `corner`, a first-order high-pass at `loop`, and a thermal doublet if given."""
+    fast = 1 / (2 * np.pi * corner * NS)
+    numerator, denominator = [1], [fast, 1]
+    if loop is not None:
+        slow = 1 / (2 * np.pi * loop * NS)
+        numerator, denominator = [slow, 0], np.polymul(denominator, [slow, 1])
+    if thermal is not None:
+        pole, zero = (1 / (2 * np.pi * value * NS) for value in thermal)
+        numerator, denominator = np.polymul(numerator, [zero, 1]), np.polymul(denominator, [pole, 1])
+    return numerator, denominator
+
+
+@pytest.mark.parametrize("thermal", [None, (30e6, 31.3e6), (31.3e6, 30e6)])
+def test_drooping_record(thermal):
+    sweep = np.logspace(8, np.log10(6e9), 201)
+    numerator, denominator = pole_and_high_pass(10e9, 10e3, thermal)
+    time, source, output = trapezoidal_record(numerator, denominator)
+    settled = trapezoidal_record(*pole_and_high_pass(10e9, None, thermal))[2]
+    assert 0.002 < 1 - output[-1] / settled[-1] < 0.005
+    expected = ac.group_delay(sweep, response(numerator, denominator, sweep))
+    delay = ac.step_delay(sweep, time, source, output, trapezoidal=True, high_pass=True)
+    band = sweep >= 0.3e9
+    assert np.max(np.abs(delay[band] - expected[band])) < 0.01e-12
+    at = step.trapezoidal_frequency(time, source, sweep)
+    cut = step.derivative_spectrum(time, output, at, tails=[]) / step.derivative_spectrum(time, source, at)
+    assert np.max(np.abs(ac.group_delay(sweep, cut)[band] - expected[band])) > 0.3e-12
+
+
+def test_droop_tail_of_a_known_high_pass():
+    time, source, output = trapezoidal_record(*pole_and_high_pass(10e9, 10e3))
+    (remaining, constant), (settling, _), = step.droop_tail(time, output)[0]
+    assert constant == pytest.approx(1 / (2 * np.pi * 10e3), rel=1e-3)
+    assert remaining == pytest.approx(-output[-1], rel=1e-6)
+    assert abs(settling) < 1e-9
+    with pytest.raises(ValueError, match="still moves"):
+        step.transfer(time, source, output, [1e9])
+
+
+def test_droop_tail_of_a_settled_record_is_none():
+    time, source, output = trapezoidal_record([1], [0.1, 1])
+    (remaining, constant), _ = step.droop_tail(time, output)[0]
+    assert (remaining, constant) == (0.0, 0.0)
+    assert step.transfer(time, source, output, [1e9], high_pass=True) == pytest.approx(
+        step.transfer(time, source, output, [1e9]), rel=1e-6
+    )
+
+
+def test_rising_or_fast_droop_fails():
+    time, source, output = trapezoidal_record(*pole_and_high_pass(10e9, 10e3))
+    with pytest.raises(ValueError, match="away from zero"):
+        step.transfer(time, source, output + 1e-4 * output.max() * time / NS, [1e9], high_pass=True)
+    time, source, output = trapezoidal_record(*pole_and_high_pass(10e9, 1e6))
+    with pytest.raises(ValueError, match="droops by more"):
+        step.transfer(time, source, output, [1e9], high_pass=True)
+
+
 def test_record_without_step_fails():
     time, source, output = record([1], [0.1, 1])
     with pytest.raises(ValueError, match="no step"):
@@ -237,16 +294,18 @@ def high_pass(frequency, corner):
 def write_code(folder, code, lag, loop=None):
     """AC and step files of a 10 GHz pole, the AC lagging the step's by `lag` seconds.
 
-    With a loop corner the closed-loop AC also carries a first-order high-pass there.
+    With a loop corner both carry a first-order high-pass there.
     """
     tau = 1 / (2 * np.pi * 10e9 * NS)
     frequency = np.logspace(7, 11, 401)
     value = response([1], [tau, 1], frequency) * np.exp(-2j * np.pi * frequency * lag)
-    closed = value if loop is None else value * high_pass(frequency, loop)
-    np.savetxt(folder / f"ac_{code}.txt", np.column_stack([frequency, closed.real, closed.imag]))
-    below = frequency <= 10e9
-    np.savetxt(folder / f"ac_open_{code}.txt", np.column_stack([frequency[below], value[below].real, value[below].imag]))
-    time, source, output = trapezoidal_record([1], [tau, 1])
+    numerator, denominator = [1], [tau, 1]
+    if loop is not None:
+        value = value * high_pass(frequency, loop)
+        slow = 1 / (2 * np.pi * loop * NS)
+        numerator, denominator = [slow, 0], np.polymul([tau, 1], [slow, 1])
+    np.savetxt(folder / f"ac_{code}.txt", np.column_stack([frequency, value.real, value.imag]))
+    time, source, output = trapezoidal_record(numerator, denominator)
     np.savetxt(folder / f"step_{code}.txt", np.column_stack([time, source, time, output]))
 
 
@@ -268,34 +327,21 @@ def test_figures_pick_the_worst_overlap(tmp_path, lags):
     assert np.allclose(saved[below, 1], closed_pole(saved[below, 0], 10e9), atol=0.02e-12)
 
 
-def test_figures_add_the_loop_delay(tmp_path):
-    write_code(tmp_path, "top", 0.03e-12, loop=100e3)
+@pytest.mark.parametrize("loop", [10e3, 22e3, 100e3])
+def test_figures_with_the_loop_closed(tmp_path, loop):
+    write_code(tmp_path, "top", 0.03e-12, loop=loop)
     result = ac.figures(tmp_path, codes=("top",))
-    loop = closed_pole(0.3e9, 100e3)
-    assert loop * 1e12 == pytest.approx(0.17684, rel=1e-4)
-    assert result["gd_loop_top_ps"] == pytest.approx(loop * 1e12, rel=2e-3)
+    assert closed_pole(0.3e9, 100e3) * 1e12 == pytest.approx(0.17684, rel=1e-4)
     edges = band_edges()
-    expected = (closed_pole(edges[0], 10e9) + closed_pole(edges[0], 100e3) - closed_pole(edges[1], 10e9) - 0.03e-12) * 1e12
-    assert result["gd_var_top_ps"] == pytest.approx(expected, abs=0.005)
+    expected = (closed_pole(edges[0], 10e9) + closed_pole(edges[0], loop) - closed_pole(edges[1], 10e9) - 0.03e-12) * 1e12
+    assert result["gd_var_top_ps"] == pytest.approx(expected, abs=0.015)
     assert result["gd_overlap_top_ps"] == pytest.approx(0.03, abs=0.005)
+    low = np.abs(high_pass(1e6, loop) / (high_pass(1e9, loop) / (1 + 0.1j)))
+    assert result["lf_step_top_db"] == pytest.approx(20 * np.log10(low), abs=0.005)
     saved = np.loadtxt(tmp_path / "group_delay_top.txt")
-    at = np.argmin(np.abs(saved[:, 0] - 1e9))
-    assert saved[at, 1] == pytest.approx(closed_pole(saved[at, 0], 10e9) + closed_pole(saved[at, 0], 100e3), abs=0.005e-12)
-
-
-def test_missing_open_loop_file_fails(tmp_path):
-    write_code(tmp_path, "top", 0.0)
-    (tmp_path / "ac_open_top.txt").unlink()
-    with pytest.raises(ValueError):
-        ac.figures(tmp_path, codes=("top",))
-
-
-def test_open_loop_sweep_short_of_the_splice_fails(tmp_path):
-    write_code(tmp_path, "top", 0.0)
-    table = np.loadtxt(tmp_path / "ac_open_top.txt")
-    np.savetxt(tmp_path / "ac_open_top.txt", table[table[:, 0] < 5.5e9])
-    with pytest.raises(ValueError):
-        ac.figures(tmp_path, codes=("top",))
+    band = (saved[:, 0] >= 0.3e9) & (saved[:, 0] < 6e9)
+    exact = closed_pole(saved[band, 0], 10e9) + closed_pole(saved[band, 0], loop)
+    assert np.max(np.abs(saved[band, 1] - exact)) < 0.015e-12
 
 
 def test_missing_step_file_fails(tmp_path):

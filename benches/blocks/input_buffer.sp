@@ -9,9 +9,9 @@ Vsup vcc vccb 0
 Iref vcc vbn 100u
 XMref vbn vbn 0 0 sg13_hv_nmos w=5u l=0.5u
 
-* source, 50 ohm per side
+* source, 50 ohm per side, largest input 0.76 Vppd at the pins
 Vcm cm 0 {vdd-0.3}
-Vp sp cm dc 0 ac 1 sin(0 0.32 2g)
+Vp sp cm dc 0 ac 1 sin(0 0.38 2g)
 En sn cm sp cm -1
 Rsp sp inp 50 noisy=0
 Rsn sn inn 50 noisy=0

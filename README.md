@@ -63,7 +63,7 @@ The core's own configuration, `signoff run signoff/faiga_core.toml` of the same 
 
 The offset loop brings the output offset from σ = 96, 134 and 72 mV untrimmed at codes 31, 16 and 0 to at most 7.5 mV in every one of 30 samples, with a high-pass corner of at most 21.5 kHz and a phase margin of 90°, and the offset settles within 11.2 mV of its final value 50 µs after release from power-down. Every locked row is met with the loop on. The loop costs 4.4 mW at tt, within its 5 mW budget, but more than its budget elsewhere: 0.68 GHz of top-code bandwidth at slow_hot (0.25 GHz budgeted) and 0.038 nV/√Hz of input noise at slow_hot (0.02 budgeted), against the sign-off run of 2026-12-21 before the loop (21.21 GHz and 3.912 nV/√Hz, extracted core); the note on the offset loop's cost gives the cause and the attempts.
 
-The pending list `signoff/pending` holds what is not met or not built: three crossings outside the sign-off corners that the loop or the unit compensation copies moved past a limit (group-delay variation at code 0 at fast_rwcs_cold, 6.48 ps against 6 ps, which already missed with 6.08 ps after four recorded attempts; bandwidth at slow_rbcs_hot, 19.10 GHz against 20 GHz; the output followers' Vce at fast_rwcs_cold, 1.610 V against 1.6 V; see the crossings page), the loop's budget overrun above, the model's offset loop, and the later steps (gain law in even steps, the other blocks drawn, the drawn macro). Every part of the specification is built. The group-delay overlap row, which missed over 2 to 3 GHz because of AC's own thermal error there, is met over 5 to 6 GHz with the splice moved up (see the note on self-heating in AC and transient). The stretch rows (bandwidth at least 25 GHz, and the untrimmed offset) gate nothing and are printed by the run. On release from power-down the largest period amplitude lies at most 0.031 dB above its final value (wakeup.overshoot_db, fast_cold), so the gain approaches its final value from below.
+The pending list `signoff/pending` holds what is not met or not built: three crossings outside the sign-off corners that miss a limit (group-delay variation at code 0 at fast_rwcs_cold, 6.53 ps against 6 ps, which already missed with 6.08 ps before the offset loop after four recorded attempts; bandwidth at slow_rbcs_hot, 19.09 GHz against 20 GHz; input-referred noise at code 31 at slow_rbcs_hot, 4.30 nV/√Hz against 4 nV/√Hz; see the crossings page), the loop's budget overrun above, the model's offset loop, and the later steps (gain law in even steps, the other blocks drawn, the drawn macro). Every part of the specification is built. The group-delay overlap row, which missed over 2 to 3 GHz because of AC's own thermal error there, is met over 5 to 6 GHz with the splice moved up (see the note on self-heating in AC and transient). The stretch rows (bandwidth at least 25 GHz, and the untrimmed offset) gate nothing and are printed by the run. On release from power-down the largest period amplitude lies at most 0.031 dB above its final value (wakeup.overshoot_db, fast_cold), so the gain approaches its final value from below.
 
 The plots below come from the same run at tt, with the extracted core, and `doc/datasheet.md` holds the rest. The gain against code is the loaded gain at 1 GHz from the model bench's AC of the whole macro, with the model's gain over it. The steps are near 2 dB at the low codes and small at the top, because the steering law is exponential in the control difference and the top codes are held fully unsteered. Group delay is plotted from 10 MHz, so the self-heating doublet near 30 MHz shows below the 0.3 GHz edge of the group-delay row. The plot takes group delay below 6 GHz from the ac bench's spliced curve, because ngspice's AC analysis gets the HBT thermal feedback wrong (see the failure note on self-heating in AC and transient).
 
@@ -85,7 +85,7 @@ make test
 
 `make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the three planted circuit faults. `make test` runs the model's self-checking testbench (`make model-check` alone) and the tests of the measurement code. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make codestep` runs the code-change bench through `scripts/run_block.sh` on the schematic at `CORNER` (tt unless given) and draws its plot. `make model-params` copies the model bench's tt parameters of the last sign-off run into `model/faiga_tt.params`, and `make eye` draws the model's PAM-4 eyes from that file (see the model page). `make plots` redraws the main plots from the last sign-off run and the core picture from the GDS, and `make datasheet` adds return loss, noise, the code change and the eye, and prints the worst Sdd11 and Sdd22 up to 20 GHz at codes 31, 16 and 0. They read the sign-off benches from `RUNS/BENCH/CORNER` (`RUNS` is build/signoff/faiga/spec unless given), the noise spectra from `NOISE_RUN` (the noise bench of `RUNS` unless given) and the code change from build/blocks/codestep/CORNER, and do not rerun them. Each plot's title names the run that made it, its day and corner, and whether the core was extracted or on the schematic. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
 
-`.ci/run` in a clean clone with an empty HOME and nothing beside it took 1649 s on 8 cores on 2026-12-21 at 8aa664b, within the 30-minute aim (make test with the model's testbench and 143 tests passed; SIGNOFF PASS for faiga, its rows in 1208 s and the three planted circuit faults caught in 317 s; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it). The results table above, the datasheet and its plots come from that run. A second clean-clone run on 2715d0e, which changed only documents, plots and the typical model parameters, took 1744 s with every figure equal. CI runs signoff on eight jobs (`-j 8`): eight copies of one deck took 14.0 s side by side against 12.9 s for one alone on this machine. The model bench runs its seven decks side by side, the wake-up bench releases pd at 5 ns instead of 20 ns, the thd bench's amplitude correction runs 4 ns at 4 ps steps, and the decks with many operating points (sp, the offset, match and offset-loop benches, the model bench's code and sweep decks) let plain Newton stop after 100 iterations, where the project's options allow 500 for the model bench's macro deck at fast_hot. In runs at tt the model, wake-up and operating-point changes left every figure unchanged (the operating-point change also at the other four corners for sp and the model bench), and the thd change moved THD by at most 0.014 dB. The stress bench keeps its 180 ns: a timeline of 125 ns gave 1.265 V at tt instead of 1.478 V, because the output followers reach their peak only about 55 ns after the first release.
+`.ci/run` in a clean clone with an empty HOME and nothing beside it took 1649 s on 8 cores on 2026-12-21 at 8aa664b, within the 30-minute aim (make test with the model's testbench and 143 tests passed; SIGNOFF PASS for faiga, its rows in 1208 s and the three planted circuit faults caught in 317 s; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it). The results table above, the datasheet and its plots come from that run. A second clean-clone run on 2715d0e, which changed only documents, plots and the typical model parameters, took 1744 s with every figure equal. CI runs signoff on eight jobs (`-j 8`): eight copies of one deck took 14.0 s side by side against 12.9 s for one alone on this machine. The model bench runs its seven decks side by side, the wake-up bench releases pd at 5 ns instead of 20 ns, the thd bench's amplitude correction runs 4 ns at 4 ps steps, and the decks with many operating points (sp, the offset, match and offset-loop benches, the model bench's code and sweep decks) let plain Newton stop after 100 iterations, where the project's options allow 500 for the model bench's macro deck at fast_hot. In runs at tt the model, wake-up and operating-point changes left every figure unchanged (the operating-point change also at the other four corners for sp and the model bench), and the thd change moved THD by at most 0.014 dB. The stress bench keeps its 180 ns: a timeline of 125 ns gave 1.265 V at tt instead of 1.478 V (8aa664b, 0.64 Vppd input), because the output followers reach their peak only about 55 ns after the first release.
 
 The five longest benches, with the wall time of one run at tt on an otherwise idle machine (`signoff sim signoff/faiga.toml BENCH --corner tt`, 8aa664b) and their range over the five corners in the CI run above, where eight jobs share the machine:
 
@@ -126,23 +126,23 @@ The control DAC makes both cascode control voltages from one ladder top, so that
 
 ## Benches and measurements
 
-Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, iref from its own supply, and ocen high, so the offset loop is closed in every bench but the untrimmed offset bench and the ac bench's loop-off runs. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function, THD, gain range of the PAM-4 transient, wake-up time and overshoot, the high-pass corner from a decay, the loop gain's crossover and phase margin, gain settling after a code change, differential return loss, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
+Each row's bench is a plain ngspice deck in `benches/` that drives the macro through `benches/rig.spice`: a 50 Ω per side source at vcc − 0.3 V, the load above on each output, iref from its own supply, and ocen high, so the offset loop is closed in every bench but the untrimmed offset bench. Figures that need more than a `.meas` are computed by `measure/` (gain, bandwidth and group delay, the step response's transfer function with the loop's droop carried on after the record, THD, gain range of the PAM-4 transient, wake-up time and overshoot, the high-pass corner from a decay, the loop gain's crossover and phase margin, gain settling after a code change, differential return loss, Vce of every HBT, μ through scikit-rf, and the extracted capacitance of the core's nets), which has its own tests in `tests/`. The PAM-4 PRBS7 pattern is written by `tests/cases/make_pam4.py`. Block benches for design work are in `benches/blocks/`; the gain-cell and output-stage benches drive the core and probe its inner nets, `wire_budget.sp` runs the macro with the core's wire budget as capacitors, and `self_heating.sp` shows the AC error on one HBT stage.
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | function | transient, 25 GBd PAM-4, code 31 then 0 through the pins | range_db |
-| ac | AC from 10 MHz with the offset loop on and off, and a small-signal step response with the loop off, at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 6 GHz, AC above, the loop's own group delay from the two AC runs), overlap of the two over 5 to 6 GHz |
+| ac | AC from 10 MHz and a small-signal step response, offset loop on, at codes 31, 16, 0 | gain, bandwidth, group-delay variation (step response below 6 GHz, AC above), overlap of the two over 5 to 6 GHz, lf_step_*_db (step's gain at 1 MHz over AC's at 1 GHz) |
 | noise | .noise at code 31, source resistors noiseless, output and source-referred spectra written to noise.txt | vn_in_nv (source EMF), vn_pin_nv |
 | thd | transient at 2 GHz, 400 mVppd output, codes 31, 16, 0 | thd_*_dbc |
 | wakeup | pd release with a 1 GHz tone at codes 31, 16, 0 | settle_ns, the longest, and overshoot_db, the largest amplitude over final |
 | supply | transient on, then power-down | p_on_mw, i_pd_ua |
-| stress | transient through power-up, 0.64 Vppd input at codes 31 and 0, power-down and wake-up | vce_max_v |
+| stress | transient through power-up, 0.76 Vppd input at codes 31 and 0, power-down and wake-up | vce_max_v |
 | sp | 4-port .sp at all 32 codes | mu_min |
 | offset | operating point at code 31 with the offset loop off, one mismatch sample a run | vos_mv |
 | offset_loop | operating points at codes 31, 16, 0 with the loop off and on, one mismatch sample a run | open_CODE, closed_CODE |
 | highpass | transient, 4 us after a dc input step at codes 31, 16, 0, loop on, no signal | corner_khz from the decay's time constant |
 | loopgain | AC of the blocks wired as at the top level, loop broken at the correction currents, codes 31 and 0 | pm_deg, crossover_*_khz |
-| release | transient from power-down with the integrator at zero correction, 25 mV dc input offset at code 31 | error_mv, 50 us after release, against the settled loop |
+| release | transient from power-down with the integrator at zero correction, 25 mV DC at the source, code 31 | error_mv, 50 us after release, against the settled loop |
 | match | AC at code 0, one mismatch sample a run | gain_bottom_db |
 | model (command, `measure/model_bench.py`) | block runs of bias mirror, DAC, input buffer, core and offset loop wired in the bench and the macro's AC and .noise at every code, seven decks side by side; the model in Icarus | gain_error_db, the model's and the macro's output noise at codes 0 and 31, wake_ns, overshoot_db |
 | codestep (run_block.sh, schematic) | transient at 1 GHz, every gain pin switched with 50 ps edges at 10 ns, 31 to 0 and then 0 to 31 | per direction: gain error 2 ns after the change, time to stay within 0.5 dB of the final gain |

@@ -39,6 +39,9 @@ The gain cell and the output stage form the drawn core, faiga_core (222 × 202.5
 | reference current | 100 µA into iref from a source tied to vcc |
 | load | 50 Ω rppd to vcc and 40 fF cap_cmim on each output (the next stage) |
 | gain code, pd and ocen | static CMOS levels, every gain pin switched together for a code change; ocen high in operation |
+| largest input | 0.76 Vppd differential at the pins, at any code |
+
+The largest input covers the level that the THD row needs at code 0 at the fast, low-supply, hot crossing (ff and bcs, 2.97 V, 85 °C): the thd bench applies 0.754 Vppd there for 400 mVppd out (`signoff sim signoff/faiga.toml thd --corner fast_hot --at vdd=2.97`, extracted core). The source sets the input level whatever the code, so the macro takes it at code 31 as well.
 
 Every figure below holds at the five sign-off corners, which take process, resistors, capacitors and HBTs together to their slow or fast ends at both ends of supply and temperature (tt at 3.3 V and 27 °C, slow at 2.97 V, fast at 3.63 V, each at −20 and 85 °C). Crossings of these corners are listed on the crossings page.
 
@@ -66,7 +69,7 @@ The curves below are drawn from the same run at tt by `make datasheet`, which re
 | wake-up, gain within 0.5 dB of final | codes 31, 16, 0 | at most 100 ns | 50 ns | 55 ns | slow_cold | 45 ns |
 | supply power | powered up | at most 250 mW | 243.9 mW | 243.9 mW | tt only | 6.1 mW |
 | supply current in power-down | 85 °C, bench reference excluded | at most 50 µA |  | 0.46 µA | slow_cold at 85 °C | 49.54 µA |
-| largest HBT collector-emitter voltage | every state, 0.64 Vppd input | at most 1.6 V | 1.478 V | 1.504 V | fast_cold | 0.096 V |
+| largest HBT collector-emitter voltage | every state, 0.76 Vppd input | at most 1.6 V | 1.478 V | 1.504 V | fast_cold | 0.096 V |
 | least Rollett μ, differential | 10 MHz to 100 GHz, every code | at least 1 | 1.058 | 1.046 | fast_cold | 0.046 |
 | gain at 1 GHz, code 0, mismatch | 30 fixed-seed samples at tt | at most 0 dB |  | −1.32 dB | sample 10 | 1.32 dB |
 | output offset, offset loop on, code 31 | 30 fixed-seed samples at tt | within ±20 mV |  | 7.48 mV | sample 19 | 12.52 mV |
@@ -74,7 +77,7 @@ The curves below are drawn from the same run at tt by `make datasheet`, which re
 | output offset, offset loop on, code 0 | 30 fixed-seed samples at tt | within ±20 mV |  | 7.13 mV | sample 19 | 12.87 mV |
 | high-pass corner, offset loop on | codes 31, 16, 0, decay after a DC input step | at most 100 kHz | 15.0 kHz | 21.5 kHz | fast_cold | 78.5 kHz |
 | offset loop phase margin | codes 31 and 0 | at least 60° | 90.3° | 90.2° | fast_cold | 30.2° |
-| offset 50 µs after release from power-down | code 31, 300 mV to correct, against settled | within ±20 mV | 3.9 mV | 11.2 mV | slow_hot | 8.8 mV |
+| offset 50 µs after release from power-down | code 31, 25 mV DC at the source, against settled | within ±20 mV | 3.9 mV | 11.2 mV | slow_hot | 8.8 mV |
 | model against transistors | gain at 1 GHz, every code | at most 0.5 dB | 0.0022 dB | 0.0043 dB | slow_cold | 0.4957 dB |
 | group-delay difference, step response against AC | 5 to 6 GHz, worst code | at most 0.1 ps | 0.031 ps | 0.037 ps | slow_cold | 0.063 ps |
 
@@ -86,7 +89,7 @@ The gain runs from −2.56 dB at code 0 to 23.05 dB at code 31 at tt. The step i
 
 ![gain against code](plots/gain_code.png)
 
-The group delay below 6 GHz is taken from a small-signal step response of the macro with ocen low, because ngspice's AC stamps the HBT self-heating with the wrong sign and the loop's slow corner would droop the 41 ns record. The loop's own contribution is the difference between two AC runs with ocen high and low, in which AC's thermal error cancels, and it is added to the spliced curve. That difference also holds the shift of the operating point by the correction pair's common-mode current, so it is slightly negative at 0.3 GHz (−0.04, −0.13 and −0.06 ps at codes 31, 16 and 0 at tt), where the loop's high-pass alone would add about 0.03 ps. The low-frequency gain lies 0.40 to 0.61 dB above the 1 GHz gain at tt (0.46, 0.61 and 0.40 dB at codes 31, 16 and 0, from the step response with ocen low), from the devices' self-heating with a time constant near 5.7 ns, which a long PAM-4 run shows as a slow tail.
+The group delay below 6 GHz is taken from a small-signal step response of the macro with ocen high, as the macro runs, because ngspice's AC stamps the HBT self-heating with the wrong sign. The loop's high-pass corner droops the 41 ns record by less than 1%; the measurement fits the record's last 20 ns with that droop and one settling exponential and carries both on after the record. The low-frequency gain, read from the same step response at 1 MHz, lies @@LF@@ above the 1 GHz gain at tt, from the devices' self-heating with a time constant near 5.7 ns, which a long PAM-4 run shows as a slow tail.
 
 ![gain](plots/gain.png)
 ![group delay](plots/group_delay.png)
@@ -129,7 +132,7 @@ With ocen high the offset loop senses outp and outn through 48 kΩ rppd legs, in
 
 The high-pass corner is taken from the decay of the output after a DC step at the input, at every corner, because ngspice's AC carries the HBT self-heating with the wrong sign at these frequencies. It lies between 9.4 kHz (slow_hot, code 31) and 21.5 kHz (fast_cold, code 0), far below the 100 kHz limit, so a 25 GBd PAM-4 pattern's longest runs droop by well under 0.1%. The loop's phase margin is 90.2° or more at codes 31 and 0 at every corner (loop-gain probe, loop broken at the correction currents), with a single integrator pole and no other pole below 100 MHz; AC's thermal error moves the loop gain at the crossover by up to 16% and its phase by less than 1°.
 
-The loop holds its correction on the capacitors in power-down. With the integrator at zero correction and a 25 mV DC input offset at code 31 (about 300 mV at the output, the size of the largest mismatch sample), the output offset lies within 11.2 mV of its settled value 50 µs after release at every corner (worst at slow_hot). Low ocen holds the correction at zero, which is the untrimmed macro.
+The loop holds its correction on the capacitors in power-down. With the integrator at zero correction and 25 mV DC at the source at code 31, the output offset lies within 11.2 mV of its settled value 50 µs after release at every corner (worst at slow_hot). An offset as large as the largest mismatch sample (about 300 mV at the output) is still more than 20 mV from its settled value 50 µs after release at tt and slow_hot, because the integrator's tail current limits how fast the correction moves. After the supply comes up the hold nodes start discharged, so the offset is trimmed only some hundreds of microseconds later, well after the 50 µs quoted for a release. Low ocen holds the correction at zero, which is the untrimmed macro.
 
 ## Model
 
@@ -163,4 +166,4 @@ The drawn core is 222 µm wide and 202.5 µm tall, mirror-symmetric about its ve
 
 ## Open items
 
-The open items are printed on the pending list with their best figures. The model does not yet include the offset loop (model_loop). Three crossings outside the sign-off corners miss after the offset loop was added, each measured on a copy of the sign-off decks with the crossing's corner lines: the group-delay variation at code 0 is 6.48 ps at fast_rwcs_cold (fast transistors, slow passives, 3.63 V, −20 °C) against 6 ps, after four recorded attempts before the loop (the crossings page and the note on the crossing group delay); the bandwidth at slow_rbcs_hot is 19.10 GHz at code 31 and 19.70 GHz at code 16 against 20 GHz; and the output followers reach 1.610 V at fast_rwcs_cold with the largest input (schematic) against 1.6 V. The last two come from the loop's injection branch and its common-mode current (the note on the offset loop's cost). The loop also exceeds its budget at the sign-off corners while every row is met, which stands on the pending list as loop_budget: 0.68 GHz of bandwidth at slow_hot against 0.25 GHz, and 0.038 nV/√Hz of input noise against 0.02. The gain law in even decibel steps, the drawn bias mirror, DAC, offset loop and input buffer, and the drawn macro with its pins and abstract are later steps. The stretch goals, 25 GHz of extracted bandwidth and ±50 mV of untrimmed offset, are not met.
+The open items are printed on the pending list with their best figures. The model does not yet include the offset loop (model_loop). Three crossings outside the sign-off corners miss, each measured on a copy of the sign-off decks with the crossing's corner lines, extracted core: the group-delay variation at code 0 is 6.53 ps at fast_rwcs_cold (fast transistors, slow passives, 3.63 V, −20 °C) against 6 ps, after four recorded attempts before the loop (the crossings page and the note on the crossing group delay); the bandwidth at slow_rbcs_hot (slow transistors, fast passives, 2.97 V, 85 °C) is 19.09 GHz at code 31 and 19.69 GHz at code 16 against 20 GHz; and the input-referred noise at code 31 is 4.30 nV/√Hz at slow_rbcs_hot against 4 nV/√Hz. The bandwidth miss comes from the loop's injection branch (the note on the offset loop's cost), and the noise miss from the fast load resistors, which lower the gain ahead of the later stages. The loop also exceeds its budget at the sign-off corners while every row is met, which stands on the pending list as loop_budget: 0.68 GHz of bandwidth at slow_hot against 0.25 GHz, and 0.038 nV/√Hz of input noise against 0.02. The gain law in even decibel steps, the drawn bias mirror, DAC, offset loop and input buffer, and the drawn macro with its pins and abstract are later steps. The stretch goals, 25 GHz of extracted bandwidth and ±50 mV of untrimmed offset, are not met.

@@ -15,7 +15,7 @@ The signal runs from the bottom to the top, and the cell is mirror-symmetric abo
 | steering | per side two rows of three steering devices beside one cascode, each row on a shared emitter strip; the emitters meet on a slotted Metal5 plane fed by the pair collector, and each collector rises on its own Metal3 column |
 | channel | Metal4 tracks for vcas, stp, stn, vctrl, midp and midn |
 | replicas and loads | on each side the three Q8 units in one row from the load row outward, the four Q7 units centred under it and the injection resistor at its outer end; the load and steering-collector resistors in one row between two dummies (RSp1 RSn1 RLp1 RLn1 RLn2 RLp2 RSn2 RSp2); their vcc heads face down onto a Metal2 strap, their signal heads face up onto two Metal2 straps, one a side |
-| followers | XQefp and XQefn with XRbs under each and XRefc above; the follower sinks stand at the outer edges, and the replica sinks below them beside the steering rows |
+| followers | XQefp and XQefn with XRbs under each and XRefc above on a Metal1 strap that joins both collectors; the follower sinks stand at the outer edges, and the replica sinks below them beside the steering rows |
 | output pair | two rows, ABBA over BAAB (XQp1 XQn1 XQn2 XQp2, then XQn3 XQp3 XQp4 XQn4); each neighbouring p and n device share one RE3 segment (24 um), one Ce quarter (17.32 um MIM) over them and a quarter of each tail sink under them |
 | cascodes | XQcasp and XQcasn with the back-terminations XRbtp and XRbtn above them |
 

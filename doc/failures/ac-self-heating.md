@@ -52,7 +52,9 @@ The step-response figures come from copies of the ac deck of `signoff sim signof
 
 On the schematic the overlap is 0.019 ps at tt (`signoff sim signoff/faiga.toml ac --corner tt --schematic`) and 0.023 ps at the fast_rwcs_cold crossing (`scripts/run_block.sh benches/ac.sp fast_rwcs_cold measure.ac`), both at the middle code, where the same runs over 2 to 3 GHz gave 0.118 and 0.136 ps. The extracted core has not been rerun on this band.
 
-The macro gains an offset-cancellation loop, enabled by the pin ocen, whose high-pass corner near 100 kHz would droop the 41 ns record. The step therefore runs with the loop open, which equals the settled loop as the bench carries no offset. AC runs at each code with the loop closed from 10 MHz to 100 GHz and open from 10 MHz to 10 GHz. The loop's own group delay is the difference of the two, in which AC's thermal error cancels, and it is added to the spliced curve below 6 GHz (above it the closed-loop AC is the whole curve). A first-order high-pass at 100 kHz adds 0.177 ps at 0.3 GHz. The bench prints this term at 0.3 GHz for each code (gd_loop_top_ps, gd_loop_mid_ps, gd_loop_bottom_ps). Gain and bandwidth come from the closed-loop AC.
+The macro gains an offset-cancellation loop, enabled by the pin ocen. The step first ran with the loop open, and the loop's own group delay was added as the difference of two AC runs, loop on and off. That difference does not cancel AC's thermal error: the correction pair's common-mode current moves the operating point, so the self-heating term differs between the two runs. At tt and code 31 that method gave 1.59 ps (CI run of 8aa664b), and the step with the loop on gives 1.71 ps (`signoff sim signoff/faiga.toml ac --corner tt`, 2026-12-22, extracted core).
+
+The step now runs with the loop on, as the macro runs, and AC from 10 MHz to 100 GHz with it. The loop's corner, 9 to 22 kHz, droops the 41 ns record by less than 1%. `measure/step.py` fits the record's last 20 ns as c + b·(t − T) + a·exp(−(t − T)/τ), τ scanned, and carries on after the record both the droop, from c back to the start with the time constant −c/b, and the exponential. In the tests a 10 kHz high-pass cut without the droop tail leaves more than 0.3 ps of ripple above 0.3 GHz, and with it the error stays below 0.01 ps. In the tt run the fit's largest residual was 2·10⁻⁶ of the step and the droop's time constant about 10 µs at each code.
 
 | Run, schematic | CPU time, former bench | CPU time, this bench |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Offset loop's cost to bandwidth, noise and headroom
 
-The offset loop reaches every part of the offset at every code by a differential current into midp and midn, through a 1 kohm rppd in the core (injp, injn). It meets its own rows, but it costs more than its budget, and two crossings outside the sign-off corners now miss.
+The offset loop reaches every part of the offset at every code by a differential current into midp and midn, through a 1 kohm rppd in the core (injp, injn). It meets its own rows, but it costs more than its budget, and it moved two crossings outside the sign-off corners past a limit.
 
 | Figure | Before the loop | With the loop | Budget or limit | Source |
 |---|---|---|---|---|
@@ -9,7 +9,7 @@ The offset loop reaches every part of the offset at every code by a differential
 | supply power at tt | 239.5 mW | 243.9 mW | at most 5 mW more | same run |
 | vce_max at fast_cold | 1.474 V | 1.505 V | 1.6 V | same run |
 | bw_top at slow_rbcs_hot | 20.04 GHz | 19.10 GHz | 20 GHz | the run's ac deck with the crossing's corner lines, extracted core |
-| vce_max at fast_rwcs_cold | 1.573 V | 1.610 V | 1.6 V | `scripts/run_block.sh benches/stress.sp fast_rwcs_cold`, schematic |
+| vce_max at fast_rwcs_cold, 0.64 Vppd, 10 ohm XRefc | 1.573 V | 1.610 V | 1.6 V | `scripts/run_block.sh benches/stress.sp fast_rwcs_cold`, schematic |
 
 Cause: the injection branch loads midp with about 1 kohm at 20 GHz, since the correction pair's drain and its wire sit behind the resistor, whose impedance falls below the resistor's at a few GHz. That costs about 5% of the gain at the top of the band, and it also lowers the 10 GHz gain by which the output noise is referred to the input. The Q8 units' extra collector junctions on midp cost the rest of the bandwidth (the note on the unit compensation copies). The correction pair's common-mode current, half its 1.3 mA tail on each side, lowers midp and midn by about 32 mV, which raises the output followers' Vce by as much.
 
@@ -25,4 +25,4 @@ Runs of the core bench of the core configuration at slow_hot on the schematic (`
 
 The bandwidth figure is taken against the 1 GHz gain, so a smaller drain capacitance, which lowers the loading at 1 GHz, reads as less bandwidth. The 2 kohm resistors hid the branch, but at 1.2 mA on one side at the edge of the range they drop the correction device's drain into triode at slow_hot, which loads midp at every frequency (gain 0.2 dB lower). The resistors therefore stay at 1 kohm.
 
-Open: the common-mode current is to be returned from vcc by a matched pair of switched PMOS sources into injp and injn, and the injection branch's loading lowered, before the crossings slow_rbcs_hot and fast_rwcs_cold can be met. Both stand on the pending list.
+The followers' Vce at fast_rwcs_cold is met since their collector resistor went from 10 to 20 ohm: 1.548 V at 0.76 Vppd (the note on the followers' Vce). Open: the injection branch's loading is to be lowered before the bandwidth at slow_rbcs_hot can be met; it stands on the pending list as crossing_bw.
