@@ -1,8 +1,6 @@
 faiga model bench, control difference, common mode and output noise at every code
 .include blocks.spice
 
-* plain newton gives up after 100 iterations here and gmin stepping takes over;
-* the 500 of the project's options are for the model bench's macro deck at fast_hot
 .control
 set num_threads=1
 save inp inn bufp bufn outp outn vctrl vcas
@@ -10,7 +8,6 @@ set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 foreach code $codes
   alterparam code=$code
   reset
-  option itl1=100
   op
   let difference = v(vctrl)-v(vcas)
   let level = (v(outp)+v(outn))/2

@@ -1,8 +1,6 @@
 faiga model bench, input buffer and core against the control difference
 .include blocks.spice
 
-* plain newton gives up after 100 iterations here and gmin stepping takes over;
-* the 500 of the project's options are for the model bench's macro deck at fast_hot
 .control
 set num_threads=1
 save inp inn bufp bufn outp outn vctrl vcas
@@ -11,7 +9,6 @@ save inp inn bufp bufn outp outn vctrl vcas
 * and the sink is altered rather than reparsed for each ac
 alterparam code=0
 reset
-option itl1=100
 dc isweep -0.25m 4.95m 0.2m
 let difference = v(vctrl)-v(vcas)
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26

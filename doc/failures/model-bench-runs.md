@@ -19,4 +19,4 @@ Tried, each one bench at one corner:
 | operating points seeded from .nodeset at the bias and control nets, near their values | 46 to 97 iterations with exact values, but up to 38,873 iterations (150 s) when one net was left out, and over 140 s at most corners and codes with values set as vcc less a fixed drop | no |
 | one DC sweep over the code for the control difference and common mode, in place of 32 operating points | 35 s at tt but 154 to 167 s at the hot corners, no faster than the operating points | no |
 | the bench's decks side by side (codes in two halves, sweep, steps, wake-up, macro in two halves), each one ngspice process | 212 s at tt and 281 s at fast_hot with other runs on the machine, 95 s at tt idle; figures unchanged | yes |
-| 100 Newton iterations in the code and sweep decks alone, 500 kept for the macro deck | operating points about twice as fast; figures unchanged at all five corners | yes |
+| 100 Newton iterations in the code and sweep decks alone, 500 kept for the macro deck | operating points about twice as fast; figures unchanged at all five corners; with the output followers' collector resistor at 20 ohm both decks found no operating point at fast_hot (gmin stepping and the transient fallback failed at the input buffer, CI run of 68760fa), so every deck now allows 500 | no |
