@@ -65,7 +65,7 @@ Every compensation emitter carries the same via resistance, which acts as a smal
 
 ## Extracted capacitance
 
-The wire budget comes from the plan: at most 16 fF on midp and midn, 10 fF on outp and outn inside the core, 10 fF on efp, efn, emp and emn, each side within 1 fF of the other and at most 0.5 fF between a net and its opposite. The figures are printed by the core configuration's wiring bench from the C-only extraction of `signoff run signoff/faiga_core.toml` on 2026-12-21 at this revision (extracted layout). They include the metal inside the PCells (collector, base and emitter strips, resistor heads). The rows are stretch rows, because the bandwidth rows gate.
+The wire budget comes from the plan: at most 16 fF on midp and midn, 10 fF on outp and outn inside the core, 10 fF on efp, efn, emp and emn, each side within 1 fF of the other and at most 0.5 fF between a net and its opposite. The figures are printed by the core configuration's wiring bench from the C-only extraction of `signoff run signoff/faiga_core.toml` in the clean-clone CI run of d5ae56c on 2026-12-22 (extracted layout). They include the metal inside the PCells (collector, base and emitter strips, resistor heads). The rows are stretch rows, because the bandwidth rows gate.
 
 | Net | Budget (fF) | Extracted (fF) |
 |---|---|---|
@@ -86,15 +86,15 @@ The load nets exceed the budget by about 12 fF a side, mostly the two halves of 
 
 injp and injn carry 2.43 fF each, summed from the capacitors of the same run's extracted netlist, which is 1.67 fF more than in the previous drawing, because their Metal5 run to the edge is 30 um longer. Each couples 0.005 fF to its own load net and nothing to the other side.
 
-The follower-output nets join the follower's emitter strip and the base strips and base lines of four output-pair devices in two rows, and the pair-collector nets the emitter strips and stacks of eight steering and cascode devices and their Metal5 plane. Both are low-impedance nodes, and their budget of 10 fF was not met. The bandwidth row is met with this extraction. core_bw_top is 20.53 GHz at slow_hot, its worst corner, in the clean-clone CI run of 8aa664b on 2026-12-21, with the offset loop block in the bench (table below). Before the loop block was in the bench, the same drawing gave 20.88 GHz (a sign-off run of the same day), against 20.53 GHz with nine Nx = 1 Q8 units a side and 21.21 GHz with the single Nx = 4 and Nx = 9 copies. At 0.11 GHz a femtofarad, the 3.0 fF less on midp and the 1.7 fF more on injp against the nine-unit drawing account for about 0.15 GHz, and the rest comes with the schematic's fewer Q8 instances (the note on the unit compensation copies).
+The follower-output nets join the follower's emitter strip and the base strips and base lines of four output-pair devices in two rows, and the pair-collector nets the emitter strips and stacks of eight steering and cascode devices and their Metal5 plane. Both are low-impedance nodes, and their budget of 10 fF was not met. The bandwidth row is met with this extraction. core_bw_top is 20.51 GHz at slow_hot, its worst corner, in the clean-clone CI run of d5ae56c on 2026-12-22, with the offset loop block in the bench and the followers' 20 ohm collector resistor (table below; 20.53 GHz with 10 ohm in the CI run of 8aa664b). Before the loop block was in the bench, the same drawing gave 20.88 GHz (a sign-off run of the same day), against 20.53 GHz with nine Nx = 1 Q8 units a side and 21.21 GHz with the single Nx = 4 and Nx = 9 copies. At 0.11 GHz a femtofarad, the 3.0 fF less on midp and the 1.7 fF more on injp against the nine-unit drawing account for about 0.15 GHz, and the rest comes with the schematic's fewer Q8 instances (the note on the unit compensation copies).
 
-| Corner | core_bw_top (GHz), CI run of 8aa664b, extracted core |
+| Corner | core_bw_top (GHz), CI run of d5ae56c, extracted core |
 |---|---|
-| tt | 29.30 |
-| slow_cold | 25.86 |
-| slow_hot | 20.53 |
-| fast_cold | 41.91 |
-| fast_hot | 32.02 |
+| tt | 29.28 |
+| slow_cold | 25.84 |
+| slow_hot | 20.51 |
+| fast_cold | 41.89 |
+| fast_hot | 31.99 |
 
 The load nets weigh most. With every extracted capacitor of a net pair removed from a copy of the macro's ac deck at slow_rbcs_hot (2026-12-21, extracted core with the earlier copies, code 31), bw_top rises from 20.04 GHz by 2.8 GHz for midp and midn, 0.7 GHz for efp and efn and 0.3 GHz for emp and emn, and by 4.7 GHz with all wiring removed. A variant that replaced the steering Metal5 plane by one strap per row, joined the replica collectors at the base-resistor taps and narrowed the channel tracks took 3 to 9 fF off the emitter nets and 2 fF off the load nets and gave 0.22 GHz at slow_hot. It was not kept, because its straps put 0.6 to 1.0 ohm between the pair collector and each cascode, which the C-only extraction does not see (see the note on the crossing group delay).
 

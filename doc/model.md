@@ -82,7 +82,7 @@ The tests in `tests/test_model.py` run the model through the drive bench. At cod
 
 `make eye` runs `measure/eye.py` on `PARAMS` (default `model/faiga_tt.params`) at codes 31, 16 and 0. The input is a 25 GBd PAM-4 pattern of 1040 symbols from Gray-coded bit pairs of a PRBS11, with linear 10 ps (10 to 90%) edges, scaled so that the outer levels reach ±200 mV at the output for the code's mid-band gain, with noise on and a fixed seed. The first 16 symbols are dropped. At each of 64 phases a symbol the levels are split into four groups, and the phase with the largest smallest eye is taken. An eye's height is the gap between its two groups at that phase, and its width is the time over which every trace stays clear of the middle of that gap. The figures are printed as `codeN_eye_E_height_mv` and `codeN_eye_E_width_ps`, with E one of bottom, middle and top, and the plot title carries the parameter file's first line.
 
-The eyes below come from the model with `model/faiga_tt.params`, the tt parameters of the `signoff run signoff/faiga.toml` in the clean-clone CI run of 8aa664b on 2026-12-21 (extracted core), through `make eye`.
+The eyes below come from the model with `model/faiga_tt.params`, the tt parameters of the `signoff run signoff/faiga.toml` in the clean-clone CI run of d5ae56c on 2026-12-22 (extracted core), through `make eye`.
 
 | Code | Eye heights, bottom / middle / top | Eye widths, bottom / middle / top |
 |---|---|---|

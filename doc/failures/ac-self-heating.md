@@ -52,9 +52,9 @@ The step-response figures come from copies of the ac deck of `signoff sim signof
 
 On the schematic the overlap is 0.019 ps at tt (`signoff sim signoff/faiga.toml ac --corner tt --schematic`) and 0.023 ps at the fast_rwcs_cold crossing (`scripts/run_block.sh benches/ac.sp fast_rwcs_cold measure.ac`), both at the middle code, where the same runs over 2 to 3 GHz gave 0.118 and 0.136 ps. The extracted core has not been rerun on this band.
 
-The macro gains an offset-cancellation loop, enabled by the pin ocen. The step first ran with the loop open, and the loop's own group delay was added as the difference of two AC runs, loop on and off. That difference does not cancel AC's thermal error: the correction pair's common-mode current moves the operating point, so the self-heating term differs between the two runs. At tt and code 31 that method gave 1.59 ps (CI run of 8aa664b), and the step with the loop on gives 1.71 ps (`signoff sim signoff/faiga.toml ac --corner tt`, 2026-12-22, extracted core).
+The macro gains an offset-cancellation loop, enabled by the pin ocen. The step first ran with the loop open, and the loop's own group delay was added as the difference of two AC runs, loop on and off. That difference does not cancel AC's thermal error: the correction pair's common-mode current moves the operating point, so the self-heating term differs between the two runs. At code 31 that method gave 1.59 ps at tt and 2.19 ps at fast_cold (CI run of 8aa664b), and the step with the loop on gives 1.71 and 2.40 ps (CI run of d5ae56c), both on the extracted core.
 
-The step now runs with the loop on, as the macro runs, and AC from 10 MHz to 100 GHz with it. The loop's corner, 9 to 22 kHz, droops the 41 ns record by less than 1%. `measure/step.py` fits the record's last 20 ns as c + b·(t − T) + a·exp(−(t − T)/τ), τ scanned, and carries on after the record both the droop, from c back to the start with the time constant −c/b, and the exponential. In the tests a 10 kHz high-pass cut without the droop tail leaves more than 0.3 ps of ripple above 0.3 GHz, and with it the error stays below 0.01 ps. In the tt run the fit's largest residual was 2·10⁻⁶ of the step and the droop's time constant about 10 µs at each code.
+The step now runs with the loop on, as the macro runs, and AC from 10 MHz to 100 GHz with it. The loop's corner, 9 to 22 kHz, droops the 41 ns record by less than 1%. `measure/step.py` fits the record's last 20 ns as c + b·(t − T) + a·exp(−(t − T)/τ), τ scanned, and carries on after the record both the droop, from c back to the start with the time constant −c/b, and the exponential. In the tests a 10 kHz high-pass cut without the droop tail leaves more than 0.3 ps of ripple above 0.3 GHz, and with it the error stays below 0.01 ps. In a tt run of the ac bench (`signoff sim signoff/faiga.toml ac --corner tt`, 2026-12-22, extracted core) the fit's largest residual was 2·10⁻⁶ of the step and the droop's time constant about 10 µs at each code.
 
 | Run, schematic | CPU time, former bench | CPU time, this bench |
 |---|---|---|

@@ -8,7 +8,7 @@ Fix: the stress bench applies 0.76 Vppd, the largest input given in the datashee
 
 ## Attempts
 
-All runs on the extracted core, on 2026-12-22. The stress figures at fast_rwcs_cold and the ac figures at the two crossings come from copies of the `signoff sim` run folders with only the corner lines changed, the ac deck already taking its step response with the offset loop on.
+All runs on the extracted core. The 15 and 20 ohm runs were made on 2026-12-22 with `signoff sim` at slow_cold with 3.63 V and at slow_hot; the 10 ohm bandwidth comes from the CI run of 8aa664b. The stress figures at fast_rwcs_cold and the ac figures at the two crossings come from copies of the `signoff sim` run folders with only the corner lines changed, the ac deck already taking its step response with the offset loop on.
 
 | XRefc | slow_cold at 3.63 V, 0.76 Vppd | fast_rwcs_cold, 0.76 Vppd | bw_top at slow_hot | bw_top, bw_mid at slow_rbcs_hot | gd_bottom at fast_rwcs_cold | Outcome |
 |---|---|---|---|---|---|---|
