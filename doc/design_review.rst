@@ -65,7 +65,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C-1
      - A strong input at code 31 before the gain is reduced fully switches the gain cell, and the output followers may exceed 1.6 V.
      - risks a row
-     - The stress bench applies the largest input, 0.76 Vppd at the pins, at codes 31 and 0 and through power-down and wake-up. The output followers share a 20 ohm collector resistor that takes 0.19 V off their Vce, at both supply ends.
+     - The stress bench applies the largest input, 0.76 Vppd, at codes 31 and 0 and through power-down and wake-up, at both supply ends. The output followers' 20 ohm collector resistor takes 0.19 V off their Vce.
      - rows vce_max and vce_supply_ends at every corner
    * - C-2
      - Separate vcas and vctrl ladders, each dropping about 0.4 V, turn a 1% current mismatch into 4 mV of control error, about 1.2 dB at code 0.

@@ -41,7 +41,7 @@ The gain cell and the output stage form the drawn core, faiga_core (222 × 202.5
 | gain code, pd and ocen | static CMOS levels, every gain pin switched together for a code change; ocen high in operation |
 | largest input | 0.76 Vppd differential at the pins, at any code |
 
-The largest input covers the level that the THD row needs at code 0 at the fast, low-supply, hot crossing (ff and bcs, 2.97 V, 85 °C): the thd bench applies 0.754 Vppd there for 400 mVppd out (`signoff sim signoff/faiga.toml thd --corner fast_hot --at vdd=2.97`, extracted core). The source sets the input level whatever the code, so the macro takes it at code 31 as well.
+The largest input covers the level that the THD row needs at code 0 at the fast, low-supply, hot crossing (ff and bcs, 2.97 V, 85 °C): the thd bench applies 0.754 Vppd there for 400 mVppd out (`signoff sim signoff/faiga.toml thd --corner fast_hot --at vdd=2.97`, 2026-12-22, extracted core). The source sets the input level whatever the code, so the macro takes it at code 31 as well.
 
 Every figure below holds at the five sign-off corners, which take process, resistors, capacitors and HBTs together to their slow or fast ends at both ends of supply and temperature (tt at 3.3 V and 27 °C, slow at 2.97 V, fast at 3.63 V, each at −20 and 85 °C). Crossings of these corners are listed on the crossings page.
 
