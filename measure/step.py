@@ -121,7 +121,7 @@ def transfer(time, source, output, frequency, min_source=0.1, high_pass=False):
 
     Both records must start at rest and end settled, so that the derivatives
     are whole pulses and no window is needed. With high_pass the output may end
-    on a slow droop toward zero, which goes on after the record.
+    on a slow droop toward its start, which goes on after the record.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 16 or np.any(np.diff(time) <= 0):
@@ -133,9 +133,11 @@ def transfer(time, source, output, frequency, min_source=0.1, high_pass=False):
     if not (np.all(np.isfinite(source)) and np.all(np.isfinite(output))):
         raise ValueError("the waves hold values that are not finite")
     check_step(time, source, "source")
-    tails = check_droop(time, output, "output") if high_pass else None
-    if not high_pass:
+    if high_pass:
+        tails = check_droop(time, output, "output")
+    else:
         check_step(time, output, "output")
+        tails = None
 
     source_spectrum = derivative_spectrum(time, source, frequency)
     if np.min(np.abs(source_spectrum)) < min_source * abs(source[-1] - source[0]):
