@@ -86,7 +86,7 @@ make test
 
 `make layout` draws the core into `build/gds/faiga_core.gds`. `make signoff` runs the core's configuration (DRC, LVS, extraction, its bandwidth row, the wire budget and the planted layout fault) and then every row of the macro at every corner, the mismatch samples and the three planted circuit faults. `make test` runs the model's self-checking testbench (`make model-check` alone) and the tests of the measurement code. `make blocks` runs each block's own bench at typical, and `make corners` at every corner. `make crossings` runs them and the macro's ac and thd benches at the crossings of supply, temperature, transistors and passives that the sign-off corners leave out, with the results in `doc/crossings.md`. `make codestep` runs the code-change bench through `scripts/run_block.sh` on the schematic at `CORNER` (tt unless given) and draws its plot. `make model-params` copies the model bench's tt parameters of the last sign-off run into `model/faiga_tt.params`, and `make eye` draws the model's PAM-4 eyes from that file (see the model page). `make plots` redraws the main plots from the last sign-off run and the core picture from the GDS, and `make datasheet` adds return loss, noise, the code change and the eye, and prints the worst Sdd11 and Sdd22 up to 20 GHz at codes 31, 16 and 0. They read the sign-off benches from `RUNS/BENCH/CORNER` (`RUNS` is build/signoff/faiga/spec unless given), the noise spectra from `NOISE_RUN` (the noise bench of `RUNS` unless given) and the code change from build/blocks/codestep/CORNER, and do not rerun them. Each plot's title names the run that made it, its day and corner, and whether the core was extracted or on the schematic. CI runs `.ci/run`, which calls `make test`, draws the core and runs `signoff run` on each configuration in `signoff/`.
 
-`.ci/run` in a clean clone with an empty HOME and nothing beside it took 1326 s on 8 cores on 2026-12-22 at d5ae56c, within the 30-minute aim (make test with the model's testbench and 146 tests passed; SIGNOFF PASS for faiga, its rows in 1024 s and the three planted circuit faults caught in 208 s; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it). The results table above, the datasheet and its plots come from that run. CI runs signoff on eight jobs (`-j 8`): eight copies of one deck took 14.0 s side by side against 12.9 s for one alone on this machine. The model bench runs its seven decks side by side, the wake-up bench releases pd at 5 ns instead of 20 ns, the thd bench's amplitude correction runs 4 ns at 4 ps steps, and the decks with many operating points (sp, the offset, match and offset-loop benches) let plain Newton stop after 100 iterations, where the project's options allow 500, which every deck of the model bench needs at fast_hot. In runs at tt the model, wake-up and operating-point changes left every figure unchanged (the operating-point change also at the other four corners for sp), and the thd change moved THD by at most 0.014 dB. The stress bench keeps its 180 ns: a timeline of 125 ns gave 1.265 V at tt instead of 1.478 V (8aa664b, 0.64 Vppd input), because the output followers reach their peak only about 55 ns after the first release.
+`.ci/run` in a clean clone with an empty HOME and nothing beside it took 1326 s on 8 cores on 2026-12-22 at d5ae56c, within the 30-minute aim (make test with the model's testbench and 146 tests passed; SIGNOFF PASS for faiga, its rows in 1024 s and the three planted circuit faults caught in 208 s; SIGNOFF PASS for faiga_core; the lock was not compared, as the clone has none beside it). The results table above, the datasheet and its plots come from that run. The last clean-clone run, at 83f275e on 2026-12-22, which changed only documents, plots, the typical model parameters and the form of one branch in `measure/step.py`, took 1488 s and passed with every figure equal. CI runs signoff on eight jobs (`-j 8`): eight copies of one deck took 14.0 s side by side against 12.9 s for one alone on this machine. The model bench runs its seven decks side by side, the wake-up bench releases pd at 5 ns instead of 20 ns, the thd bench's amplitude correction runs 4 ns at 4 ps steps, and the decks with many operating points (sp, the offset, match and offset-loop benches) let plain Newton stop after 100 iterations, where the project's options allow 500, which every deck of the model bench needs at fast_hot. In runs at tt the model, wake-up and operating-point changes left every figure unchanged (the operating-point change also at the other four corners for sp), and the thd change moved THD by at most 0.014 dB. The stress bench keeps its 180 ns: a timeline of 125 ns gave 1.265 V at tt instead of 1.478 V (8aa664b, 0.64 Vppd input), because the output followers reach their peak only about 55 ns after the first release.
 
 The five longest benches in that CI run, where eight jobs share the machine, with the wall time of each run folder from its files' times:
 
